@@ -1,0 +1,46 @@
+isahold offset with pedestal
+.include ../cells/isahold.spice
+.include dac_load.spice
+
+xdut vin_pin vout clk_buf bias_en strobe vddm 0 isahold_core
+xdac vout dac strobe vprev vdda 0 dac_load
+xclock clk 0 0 vdda vdda clk_buf sky130_fd_sc_hd__buf_2
+xenable en 0 0 vdda vdda bias_en sky130_fd_sc_hd__buf_2
+
+vddm vddm 0 {vdd}
+vdda vdda 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+ven en 0 {vdd}
+
+* samples 0.3, 0.9, 1.5, each after the one before on the array
+vsource vsource 0 pwl(0 0.3 120n 0.3 120.1n 0.9 320n 0.9 320.1n 1.5)
+rsource vsource vin_pin 200
+vprev vprev 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 0.9)
+
+.control
+set num_threads=1
+save v(dac) v(xdut.hold)
+tran 0.1n 600n
+
+meas tran held find v(dac) at=198e-9
+let at_0p3_mv = 1000*(held - 0.3)
+meas tran held find v(dac) at=398e-9
+let at_0p9_mv = 1000*(held - 0.9)
+meas tran held find v(dac) at=598e-9
+let at_1p5_mv = 1000*(held - 1.5)
+
+* pedestal on the hold node, from just before the edge to 30 ns after it
+meas tran before find v(xdut.hold) at=99.9e-9
+meas tran after find v(xdut.hold) at=130e-9
+let pedestal_0p3_mv = 1000*(after - before)
+meas tran before find v(xdut.hold) at=299.9e-9
+meas tran after find v(xdut.hold) at=330e-9
+let pedestal_0p9_mv = 1000*(after - before)
+meas tran before find v(xdut.hold) at=499.9e-9
+meas tran after find v(xdut.hold) at=530e-9
+let pedestal_1p5_mv = 1000*(after - before)
+
+print at_0p3_mv at_0p9_mv at_1p5_mv
+print pedestal_0p3_mv pedestal_0p9_mv pedestal_1p5_mv
+.endc
+.end

@@ -1,0 +1,49 @@
+isahold settling after the dac kick
+.include ../cells/isahold.spice
+.include dac_load.spice
+
+xdut vin_pin vout clk_buf bias_en strobe vddm 0 isahold_core
+xdac vout dac strobe vprev vdda 0 dac_load
+xclock clk 0 0 vdda vdda clk_buf sky130_fd_sc_hd__buf_2
+xenable en 0 0 vdda vdda bias_en sky130_fd_sc_hd__buf_2
+
+vddm vddm 0 {vdd}
+vdda vdda 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+ven en 0 {vdd}
+
+* samples 1.5, 0.3, 1.5, 0.9, 0.9 with the array left at 0.3, 1.5, 0.3, 0.3, 1.5
+vsource vsource 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 1.5 520n 1.5 520.1n 0.9)
+rsource vsource vin_pin 200
+vprev vprev 0 pwl(0 0.3 120n 0.3 120.1n 1.5 320n 1.5 320.1n 0.3 720n 0.3 720.1n 1.5)
+
+.control
+set num_threads=1
+save v(dac) v(vout)
+tran 0.1n 1u
+
+* time from each hold edge until the array stays within 0.5 mV of its final value
+let worst = 0
+compose edges values 300e-9 500e-9
+let k = 0
+while k < 2
+  let edge = edges[k] + 50e-12
+  let stop = edges[k] + 99.5e-9
+  meas tran final find v(dac) at=$&stop
+  let error = abs(v(dac) - final)
+  meas tran settled when error=0.5e-3 cross=last from=$&edge to=$&stop
+  let took = settled - edge
+  if took > worst
+    let worst = took
+  end
+  let k = k + 1
+end
+let settle_ns = 1e9*worst
+
+* the same input after 0.3 and 1.5 on the array
+meas tran after_low find v(dac) at=799.5e-9
+meas tran after_high find v(dac) at=999.5e-9
+let history_mv = 1000*abs(after_high - after_low)
+print settle_ns history_mv
+.endc
+.end

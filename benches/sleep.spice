@@ -1,0 +1,24 @@
+isahold sleep current with the clock running
+.include ../cells/isahold.spice
+.include dac_load.spice
+
+xdut vin_pin vout clk en ready strobe vddm 0 isahold
+xdac vout dac strobe vprev vdda 0 dac_load
+
+vddm vddm 0 {vdd}
+vdda vdda 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+ven en 0 0
+vsource vsource 0 0.9
+rsource vsource vin_pin 200
+vprev vprev 0 0.3
+
+.control
+set num_threads=1
+save i(vddm)
+tran 0.5n 2u
+meas tran supply avg i(vddm) from=1u to=2u
+let idd_ua = -1e6*supply
+print idd_ua
+.endc
+.end
