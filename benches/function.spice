@@ -18,16 +18,19 @@ vsource vsource 0 pwl(0 0.2
 rsource vsource vin_pin 200
 
 * the array comes back from each conversion near the sample before
-vprev vprev 0 pwl(0 1.6
+vprev prev_source 0 pwl(0 1.6
 + 1.72u 1.6 1.7201u 0.2 1.92u 0.2 1.9201u 0.4 2.12u 0.4 2.1201u 0.6
 + 2.32u 0.6 2.3201u 0.8 2.52u 0.8 2.5201u 1.0 2.72u 1.0 2.7201u 1.2
 + 2.92u 1.2 2.9201u 1.4)
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1
 save v(dac) v(ready) v(vout) v(strobe)
 tran 0.2n 3.2u
 
+let ready_at = 1
 meas tran ready_at when v(ready)=0.85 rise=1
 let ready_ns = 1e9*(ready_at - 30e-9)
 if ready_at > 1.69e-6
@@ -41,7 +44,12 @@ let worst = 0
 let k = 0
 while k < 8
   let t = 1.798e-6 + k*200e-9
+  let held = -1
   meas tran held find v(dac) at=$&t
+  if held < 0
+    echo "error: no held value at $&t"
+    quit 1
+  end
   let error = abs(held - level[k])
   if error > worst
     let worst = error

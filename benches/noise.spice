@@ -13,10 +13,12 @@ vclk clk 0 {vdd}
 ven en 0 {vdd}
 vsource vsource 0 dc 0.9 ac 1
 rsource vsource vin_pin 200
-vprev vprev 0 0.9
+vprev prev_source 0 0.9
 
 * reads the corner temperature for kT/C
 bkelvin kelvin 0 v=temper+273.15
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1

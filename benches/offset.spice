@@ -15,30 +15,32 @@ ven en 0 {vdd}
 * samples 0.3, 0.9, 1.5, each after the one before on the array
 vsource vsource 0 pwl(0 0.3 120n 0.3 120.1n 0.9 320n 0.9 320.1n 1.5)
 rsource vsource vin_pin 200
-vprev vprev 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 0.9)
+vprev prev_source 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 0.9)
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1
 save v(dac) v(xdut.hold)
 tran 0.1n 600n
 
-meas tran held find v(dac) at=198e-9
-let at_0p3_mv = 1000*(held - 0.3)
-meas tran held find v(dac) at=398e-9
-let at_0p9_mv = 1000*(held - 0.9)
-meas tran held find v(dac) at=598e-9
-let at_1p5_mv = 1000*(held - 1.5)
+meas tran held_0p3 find v(dac) at=198e-9
+let at_0p3_mv = 1000*(held_0p3 - 0.3)
+meas tran held_0p9 find v(dac) at=398e-9
+let at_0p9_mv = 1000*(held_0p9 - 0.9)
+meas tran held_1p5 find v(dac) at=598e-9
+let at_1p5_mv = 1000*(held_1p5 - 1.5)
 
 * pedestal on the hold node, from just before the edge to 30 ns after it
-meas tran before find v(xdut.hold) at=99.9e-9
-meas tran after find v(xdut.hold) at=130e-9
-let pedestal_0p3_mv = 1000*(after - before)
-meas tran before find v(xdut.hold) at=299.9e-9
-meas tran after find v(xdut.hold) at=330e-9
-let pedestal_0p9_mv = 1000*(after - before)
-meas tran before find v(xdut.hold) at=499.9e-9
-meas tran after find v(xdut.hold) at=530e-9
-let pedestal_1p5_mv = 1000*(after - before)
+meas tran before_0p3 find v(xdut.hold) at=99.9e-9
+meas tran after_0p3 find v(xdut.hold) at=130e-9
+let pedestal_0p3_mv = 1000*(after_0p3 - before_0p3)
+meas tran before_0p9 find v(xdut.hold) at=299.9e-9
+meas tran after_0p9 find v(xdut.hold) at=330e-9
+let pedestal_0p9_mv = 1000*(after_0p9 - before_0p9)
+meas tran before_1p5 find v(xdut.hold) at=499.9e-9
+meas tran after_1p5 find v(xdut.hold) at=530e-9
+let pedestal_1p5_mv = 1000*(after_1p5 - before_1p5)
 
 print at_0p3_mv at_0p9_mv at_1p5_mv
 print pedestal_0p3_mv pedestal_0p9_mv pedestal_1p5_mv

@@ -15,7 +15,9 @@ ven en 0 {vdd}
 * samples 1.5, 0.3, 1.5, 0.9, 0.9 with the array left at 0.3, 1.5, 0.3, 0.3, 1.5
 vsource vsource 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 1.5 520n 1.5 520.1n 0.9)
 rsource vsource vin_pin 200
-vprev vprev 0 pwl(0 0.3 120n 0.3 120.1n 1.5 320n 1.5 320.1n 0.3 720n 0.3 720.1n 1.5)
+vprev prev_source 0 pwl(0 0.3 120n 0.3 120.1n 1.5 320n 1.5 320.1n 0.3 720n 0.3 720.1n 1.5)
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1
@@ -29,9 +31,15 @@ let k = 0
 while k < 2
   let edge = edges[k] + 50e-12
   let stop = edges[k] + 99.5e-9
+  let final = -1
   meas tran final find v(dac) at=$&stop
   let error = abs(v(dac) - final)
+  let settled = -1
   meas tran settled when error=0.5e-3 cross=last from=$&edge to=$&stop
+  if final < 0 | settled < 0
+    echo "error: no 0.5 mV crossing after the edge at $&edge"
+    quit 1
+  end
   let took = settled - edge
   if took > worst
     let worst = took

@@ -11,12 +11,19 @@ vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 ven en 0 0
 vsource vsource 0 0.9
 rsource vsource vin_pin 200
-vprev vprev 0 0.3
+vprev prev_source 0 0.3
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1
 save i(vddm)
 tran 0.5n 2u
+let stop = time[length(time) - 1]
+if stop < 1.99e-6
+  echo "error: the run stopped at $&stop"
+  quit 1
+end
 meas tran supply avg i(vddm) from=1u to=2u
 let idd_ua = -1e6*supply
 print idd_ua

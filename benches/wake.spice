@@ -11,12 +11,14 @@ vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 ven en 0 pwl(0 0 30n 0 30.1n {vdd})
 vsource vsource 0 1.5
 rsource vsource vin_pin 200
-vprev vprev 0 0.3
+vprev prev_source 0 0.3
+
+rprev prev_source vprev 100
 
 .control
 set num_threads=1
 save v(dac) v(ready) v(en)
-tran 0.2n 3u
+tran 0.2n 3.3u
 
 meas tran enabled when v(en)=0.85 rise=1
 meas tran ready_at when v(ready)=0.85 rise=1

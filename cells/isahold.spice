@@ -7,12 +7,11 @@
 .subckt isahold_core vin vout clk bias_en strobe vdd vss
 xswitch vin hold clk bias_en strobe vdd vss sampling_switch
 xhold hold vss hold_cap
-xbias BIASLINES bias_en vdd vss bias
-xbuffer hold vout vout BIASLINES bias_en vdd vss buffer
+xbias pbias nbias bias_en vdd vss bias
+xbuffer hold vout vout pbias nbias bias_en vdd vss buffer
 
 * est wire
 xwire_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwire_out vout vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends isahold_core
 
 .subckt isahold vin vout clk en ready strobe vdd vss

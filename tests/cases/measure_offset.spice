@@ -1,0 +1,19 @@
+offset known held errors and pedestals
+.param off_low=2m off_mid=-3m off_high=5m
+.param ped_low=-1m ped_mid=-2.5m ped_high=-4m
+
+* hold node tracks each sample and steps by its pedestal at the hold edge
+.subckt core
+vhold hold 0 pwl(0 0.3 100.05n 0.3 100.5n {0.3+ped_low} 200n {0.3+ped_low}
++ 205n 0.9 300.05n 0.9 300.5n {0.9+ped_mid} 400n {0.9+ped_mid}
++ 405n 1.5 500.05n 1.5 500.5n {1.5+ped_high} 600n {1.5+ped_high})
+rhold hold 0 1meg
+.ends core
+xdut core
+
+* array takes each held value, and the sample before while tracking
+vdac dac 0 pwl(0 1.5 100.05n 1.5 110n {0.3+off_low} 200n {0.3+off_low}
++ 205n 0.3 300.05n 0.3 310n {0.9+off_mid} 400n {0.9+off_mid}
++ 405n 0.9 500.05n 0.9 510n {1.5+off_high} 600n {1.5+off_high})
+rdac dac 0 1meg
+.end
