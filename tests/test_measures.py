@@ -377,13 +377,11 @@ def test_gm_spread_in_both_orders(tmp_path, ends):
     assert run["ugb_spread_pct"] == pytest.approx(100 * max(abs(low - middle), abs(high - middle)) / middle, abs=0.1)
 
 
-@listed_miss("ugb starts as vector(15), so a point with no crossing keeps its index as a bandwidth")
 def test_gm_no_crossing_fails(tmp_path):
     run = simulate(tmp_path, "gm", params={"low": -0.9999})
     assert_failed(run, "ugb_mhz", "ugb_spread_pct", "ugb_low_mhz")
 
 
-@listed_miss("ugb starts as vector(15), so with no loop at all it prints the indices 7, 0 and 14")
 def test_gm_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "gm", rename={"out": "output"})
     assert_failed(run, "ugb_mhz", "ugb_spread_pct", "ugb_low_mhz", "ugb_high_mhz")
@@ -415,7 +413,6 @@ def test_startup_clipped_ramp(tmp_path):
     assert run["settle_ns"] == pytest.approx(run["settle_after_release_ns"])
 
 
-@listed_miss("the ramp is judged against its own average, so a bias left off after the ramp settles at once")
 def test_startup_stuck_after_ramp_fails(tmp_path):
     run = simulate(tmp_path, "startup", params={"start": "10u", "leak": "1n"})
     assert "settle_ns" not in run.figures, f"settle_ns = {run['settle_ns']} with the bias off after the ramp"
@@ -516,13 +513,11 @@ def test_stability_gm_loop_below_unity_left_out(tmp_path):
     assert min(margins) == 1.0
 
 
-@listed_miss("pm_buffer starts as vector(30), so with no loop at all its indices print as margins")
 def test_stability_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "stability", rename={"out": "output"})
     assert_failed(run, "buffer_pm_deg", "buffer_pm_closed_deg", "buffer_pm_open_deg")
 
 
-@listed_miss("a gm-loop point with gain but no crossover keeps its 1000 deg placeholder and drops out of the minimum")
 def test_stability_gm_loop_without_crossover_fails(tmp_path):
     run = simulate(tmp_path, "stability", params={"flat_at": 1.6})
     assert_failed(run, "gm_loop_pm_deg")
