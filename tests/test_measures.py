@@ -352,7 +352,7 @@ def test_noise_known_answer(tmp_path):
 
 
 def test_noise_missing_output_fails(tmp_path):
-    run = simulate(tmp_path, "noise", rename={"vout": "output"})
+    run = simulate(tmp_path, "noise", rename={"dac": "output"})
     assert_failed(run, "buffer_uv_rms", "held_uv_rms")
 
 

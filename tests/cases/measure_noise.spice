@@ -7,6 +7,6 @@ rsource vsource vin 200
 cin vin 0 2p
 
 * kT/C of an rc, with its pole far inside the integration band
-rout vout 0 10k
-cout vout 0 {cout}
+rout dac 0 10k
+cout dac 0 {cout}
 .end
