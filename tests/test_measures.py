@@ -106,10 +106,6 @@ def crossing(time, level=0.85, edge=100e-12):
     return time + edge * level / VDD
 
 
-def listed_miss(reason):
-    return pytest.mark.xfail(strict=True, reason=reason)
-
-
 # function
 
 def test_function_known_answer(tmp_path):
@@ -533,7 +529,7 @@ def test_stability_missing_gm_loop_fails(tmp_path):
 def test_stress_known_answer(tmp_path):
     run = simulate(tmp_path, "stress")
     expected = {"max_pair_v": 2.6, "gate_hold_v": 2.4, "gate_body_v": 2.5, "junction_fwd_v": 0.5,
-                "boost_v": 2.6, "first_boost_v": 2.4, "strobe_margin_ns": 1.0}
+                "boost_v": 2.6, "first_boost_v": 2.4, "strobe_margin_ns": 1.05}
     for name, value in expected.items():
         assert run[name] == pytest.approx(value, abs=0.005), name
 
@@ -555,9 +551,11 @@ def test_stress_junction_worst_in_both_orders(tmp_path, case):
     assert run["junction_fwd_v"] == pytest.approx(expected, abs=0.005)
 
 
-@pytest.mark.parametrize("case", [({"strobe_high": "906n", "strobe_low": "1107n"}, 1.0),
-                                  ({"strobe_high": "907n", "strobe_low": "1106.1n"}, 0.7),
-                                  ({"strobe_high": "904.5n", "strobe_low": "1107n"}, -0.5)],
+# the gate falls 2.0 to 0 V in 1 ns at 905 ns (1.9 V passed 0.05 ns later) and 0.8 to 0 V at 1105 ns
+# (0.5 V passed 0.375 ns later), and strobe crosses mid-supply 0.1 ns after its start
+@pytest.mark.parametrize("case", [({"strobe_high": "906n", "strobe_low": "1107n"}, 1.05),
+                                  ({"strobe_high": "907n", "strobe_low": "1106.1n"}, 0.825),
+                                  ({"strobe_high": "904.5n", "strobe_low": "1107n"}, -0.45)],
                          ids=["high", "low", "early"])
 def test_stress_strobe_margin(tmp_path, case):
     params, expected = case
@@ -571,7 +569,6 @@ def test_stress_strobe_never_closing_fails(tmp_path):
     assert_failed(run, "strobe_margin_ns", "max_pair_v")
 
 
-@listed_miss("a net that is not there makes its let fail, and the loop compares the last pair's value again")
 def test_stress_missing_net_fails(tmp_path):
     run = simulate(tmp_path, "stress", rename={"pair_mid": "middle"})
     assert_failed(run, "max_pair_v", "junction_fwd_v")

@@ -1,0 +1,125 @@
+sampling switch stress over track, hold, wake from a leaked boost capacitor and a falling near-Nyquist input
+
+vsupply vdd 0 {vdd}
+
+* clock and enable through kit buffers
+vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 99.9n 200n)
+xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+venable enable_source 0 pwl(0 0 400n 0 400.1n {vdd})
+xenable enable_source 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+
+* input, full-scale steps in mid-hold, then a 2.5 MHz tone falling through a track phase
+vinput source 0 pwl(0 1.6 955n 1.6 955.1n 0.2 1155n 0.2 1155.1n 1.6 1355n 1.6 1355.1n 0.2 1555n 0.2 1555.1n 1.6
++ 1755n 1.6000 1765n 1.5914 1775n 1.5657 1785n 1.5237 1795n 1.4663 1805n 1.3950 1815n 1.3114 1825n 1.2178
++ 1835n 1.1163 1845n 1.0095 1855n 0.9000 1865n 0.7905 1875n 0.6837 1885n 0.5822 1895n 0.4886 1905n 0.4050
++ 1915n 0.3337 1925n 0.2763 1935n 0.2343 1945n 0.2086 1955n 0.2000 1965n 0.2086 1975n 0.2343 1985n 0.2763
++ 1995n 0.3337 2005n 0.4050 2015n 0.4886 2025n 0.5822 2035n 0.6837 2045n 0.7905 2055n 0.9000 2065n 1.0095
++ 2075n 1.1163 2085n 1.2178 2095n 1.3114 2105n 1.3950 2115n 1.4663 2125n 1.5237 2135n 1.5657 2145n 1.5914
++ 2155n 1.6000)
+rsource source vin 200
+
+xdut vin hold clk bias_en strobe vdd 0 sampling_switch
+xhold hold 0 hold_cap
+
+* estimated buffer input, 0.3 pF
+xbuffer_input hold 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
+* input gate of the dac switch driver
+xstrobe_load strobe 0 0 vdd vdd strobe_b sky130_fd_sc_hd__inv_2
+
+* boost capacitor fully leaked to vdd during a long sleep
+.ic v(xdut.top)={vdd} v(xdut.pass_gate)=0 v(xdut.bottom)=0 v(xdut.gate)=0
+
+.control
+set num_threads=1
+save v(vdd) v(vin) v(hold) v(strobe) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.well)
++ v(xdut.pass_gate) v(xdut.pair_mid) v(xdut.awake) v(xdut.start_stack) v(xdut.discharge) v(xdut.gate_sense)
+tran 20p 2200n
+
+let supply = v(vdd)
+let vin = v(vin)
+let hold = v(hold)
+let gate = v(xdut.gate)
+let top = v(xdut.top)
+let bottom = v(xdut.bottom)
+let well = v(xdut.well)
+let pass = v(xdut.pass_gate)
+let mid = v(xdut.pair_mid)
+let awake = v(xdut.awake)
+let start = v(xdut.start_stack)
+let discharge = v(xdut.discharge)
+let sense = v(xdut.gate_sense)
+
+* terminal pairs of every device with a terminal on gate, top or pass_gate
+set first = ( vin vin vin gate gate hold vin gate vin gate mid awake awake top gate gate pass pass pass pass supply gate gate supply gate supply sense )
+set second = ( gate hold well hold well well bottom bottom mid mid well top bottom bottom pass top top bottom supply start start supply discharge discharge sense sense discharge )
+let max_pair_v = 0
+let k = 1
+repeat 27
+  let value = -1
+  let value = vecmax(abs($first[$&k] - $second[$&k]))
+  if value < 0
+    echo "stress: no waveform for $first[$&k] or $second[$&k]"
+    quit 1
+  end
+  if value > max_pair_v
+    let max_pair_v = value
+  end
+  let k = k + 1
+end
+
+* junctions, p side then n side
+set anode = ( well well bottom well bottom bottom bottom bottom discharge discharge start gate pass well bottom discharge start 0 0 0 0 )
+set cathode = ( vin hold vin mid gate pass top awake gate sense pass top top supply supply supply supply bottom well discharge start )
+let junction_fwd_v = -10
+let k = 1
+repeat 21
+  let value = -1000
+  let value = vecmax($anode[$&k] - $cathode[$&k])
+  if value < -100
+    echo "stress: no waveform for $anode[$&k] or $cathode[$&k]"
+    quit 1
+  end
+  if value > junction_fwd_v
+    let junction_fwd_v = value
+  end
+  let k = k + 1
+end
+
+let gate_hold_v = vecmax(gate - hold)
+let gate_body_v = vecmax(gate - well)
+let boost_v = vecmax(gate)
+
+* first three samples after wake
+let first_boost_v = -1
+meas tran first_boost_v max v(xdut.gate) from=400n to=1000n > /dev/null
+
+* dac switch against the sampling gate at a high and a low held level
+let half = supply[0] / 2
+let gate_off_high = -1
+let gate_off_low = -1
+let strobe_high = -1
+let strobe_low = -1
+meas tran gate_off_high when v(xdut.gate)=1.9 fall=1 from=900n to=1000n > /dev/null
+meas tran strobe_high when v(strobe)=$&half rise=1 from=900n to=1000n > /dev/null
+meas tran gate_off_low when v(xdut.gate)=0.5 fall=1 from=1100n to=1200n > /dev/null
+meas tran strobe_low when v(strobe)=$&half rise=1 from=1100n to=1200n > /dev/null
+
+if first_boost_v < 0 | gate_off_high < 0 | gate_off_low < 0 | strobe_high < 0 | strobe_low < 0
+  echo "stress: a measure failed"
+  quit 1
+end
+let margin_high = strobe_high - gate_off_high
+let margin_low = strobe_low - gate_off_low
+let strobe_margin_ns = 0.5e9 * (margin_high + margin_low - abs(margin_high - margin_low))
+
+echo "max_pair_v = $&max_pair_v"
+echo "gate_hold_v = $&gate_hold_v"
+echo "gate_body_v = $&gate_body_v"
+echo "junction_fwd_v = $&junction_fwd_v"
+echo "boost_v = $&boost_v"
+echo "first_boost_v = $&first_boost_v"
+echo "strobe_margin_ns = $&strobe_margin_ns"
+.endc
+
+.end

@@ -1,0 +1,62 @@
+.subckt sampling_switch vin hold clk bias_en strobe vdd vss
+
+* clock phases
+xtrack clk bias_en vss vss vdd vdd track sky130_fd_sc_hd__and2_1
+xtrack_b track vss vss vdd vdd track_b sky130_fd_sc_hd__inv_1
+xtrack_delay track_b vss vss vdd vdd track_delay sky130_fd_sc_hd__dlygate4sd3_1
+xtrack_late track_delay vss vss vdd vdd track_late sky130_fd_sc_hd__dlygate4sd3_1
+xhold_phase track_b track_late vss vss vdd vdd discharge_on sky130_fd_sc_hd__or2_1
+xsleep bias_en vss vss vdd vdd sleep sky130_fd_sc_hd__inv_1
+xawake sleep vss vss vdd vdd awake sky130_fd_sc_hd__inv_1
+
+* gate sense, start and release
+* the nor3 trips near 0.5 V, so release and strobe wait until the switch is off at the lowest held level
+xgate_low gate_sense gate_sense gate_sense vss vss vdd vdd gate_low sky130_fd_sc_hd__nor3_1
+xbottom_low gate_low sleep vss vss vdd vdd bottom_low sky130_fd_sc_hd__or2_1
+xstart track gate_low sleep vss vss vdd vdd start sky130_fd_sc_hd__a21o_1
+xrelease gate_low discharge_on vss vss vdd vdd release sky130_fd_sc_hd__and2_1
+xstrobe release vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+
+* switch and well selector, isolated well
+xsw vin gate hold well sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=1.31 pd=10.16 ps=0.58 $ 262 ohm at ss against 300, two fingers with hold on the shared middle diffusion
+xpair_hold hold bottom well well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ well to hold on a rising step, small to keep hold diffusion low
+xpair_in pair_mid hold well well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, well to vin on a falling step
+xpair_in_on vin gate pair_mid well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, opens the pair in hold
+xpair_mid_off pair_mid gate_low well well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps the floating pair node at the well
+xweak vin gate well well sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 loses to xpair_hold on a step but follows a 10 mV/ns fall
+xwell_off well release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the well against 100 ps input steps in hold
+
+* boost capacitor
+xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xin vin gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the bottom plate at the gate rise rate
+xbottom_off bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the bottom plate while the top plate recharges
+
+* threshold-drop charger
+* the drain is fed from awake rather than vdd, so the inverter limits the wake-up rush and the device leaks the top plate down in sleep
+xcharge awake awake top bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt with its body on bottom, settles at 0.63 to 0.75 vdd over the corners within a hold phase
+
+* top plate to gate
+xpass gate pass_gate top top sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ gate rise 0.5 to 0.7 V/ns at tt, lvt keeps 0.25 V/ns at ss
+xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt turns xpass off early in the hold edge
+xpass_on pass_gate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pass_gate on the bottom plate in track
+
+* starter
+xstart_cas pass_gate vdd start_stack start_stack sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows pass_gate down at the hold edge
+xstart_on start_stack start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate area, little kick when start falls
+
+* gate discharge
+* the discharge stays on for two delay cells after track begins, so the starter's kick on pass_gate cannot pull the gate below vss
+xtie gate pass_gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drags the bottom plate down with the gate, within 0.25 V
+xdis_cas gate vdd discharge discharge sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small source node so the first charge share is small
+xdis discharge discharge_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=1 slows the hold edge so pass_gate and the bottom plate keep up
+xdis_low discharge release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ finishes the discharge once the switch is off
+xsense gate vdd gate_sense discharge sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracks the falling gate into three gate inputs
+
+* p-well junctions to the deep n-well on vdd, est
+* the kit's pw2dn diode is left out because its near-zero series resistance stalls the ngspice time step
+xjunction_well well vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xjunction_bottom bottom vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xjunction_discharge discharge vdd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xjunction_start start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+.ends sampling_switch
