@@ -48,10 +48,13 @@ while k < 2
 end
 let settle_ns = 1e9*worst
 
-* the same input after 0.3 and 1.5 on the array
-meas tran after_low find v(dac) at=799.5e-9
-meas tran after_high find v(dac) at=999.5e-9
+* the same input after 0.3 and 1.5 on the array, at the output and on the array
+meas tran after_low find v(vout) at=799.5e-9
+meas tran after_high find v(vout) at=999.5e-9
 let history_mv = 1000*abs(after_high - after_low)
-print settle_ns history_mv
+meas tran array_low find v(dac) at=799.5e-9
+meas tran array_high find v(dac) at=999.5e-9
+let history_array_mv = 1000*abs(array_high - array_low)
+print settle_ns history_mv history_array_mv
 .endc
 .end

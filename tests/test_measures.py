@@ -163,7 +163,8 @@ def settle_ns(tau, tail=0.0, tau_tail=40e-9, kick=1.2, band=0.5e-3, window=99.45
 def test_settle_known_answer(tmp_path):
     run = simulate(tmp_path, "settle", params={"tau_fall": "5n", "tau_rise": "8n"})
     assert run["settle_ns"] == pytest.approx(settle_ns(8e-9), abs=0.1)
-    assert run["history_mv"] == pytest.approx(0.3, abs=0.01)
+    assert run["history_mv"] == pytest.approx(0.35, abs=0.01)
+    assert run["history_array_mv"] == pytest.approx(0.3, abs=0.01)
 
 
 def test_settle_takes_last_crossing(tmp_path):
@@ -186,12 +187,17 @@ def test_settle_frozen_array_fails(tmp_path):
 
 def test_settle_missing_array_fails(tmp_path):
     run = simulate(tmp_path, "settle", rename={"dac": "array"})
-    assert_failed(run, "settle_ns", "history_mv")
+    assert_failed(run, "settle_ns", "history_array_mv")
+
+
+def test_settle_missing_output_fails(tmp_path):
+    run = simulate(tmp_path, "settle", rename={"vout": "output"})
+    assert_failed(run, "history_mv")
 
 
 def test_settle_truncated_run_fails(tmp_path):
     run = simulate(tmp_path, "settle", abort="time > 550n")
-    assert_failed(run, "settle_ns", "history_mv")
+    assert_failed(run, "settle_ns", "history_mv", "history_array_mv")
 
 
 # psr

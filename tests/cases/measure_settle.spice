@@ -1,5 +1,5 @@
 settle known exponential recovery after each dac kick
-.param kick=1.2 tau_fall=5n tau_rise=8n tail=0 tau_tail=40n history_low=0.1m history_high=-0.2m
+.param kick=1.2 tau_fall=5n tau_rise=8n tail=0 tau_tail=40n history_low=0.1m history_high=-0.2m out_low=0.05m out_high=0.4m
 .param edge_fall=300.05n edge_rise=500.05n
 
 * array at 1.5 V kicked to a 0.3 V sample, then at 0.3 V kicked to 1.5 V, each with
@@ -13,4 +13,10 @@ bdac dac 0 v = time < edge_fall ? 1.5 :
 + time < 900.05n ? 1.5 :
 + 0.9 + history_high + 0.6*exp(-(time - 900.05n)/5n)
 rdac dac 0 1meg
+
+* buffer output, settled ahead of the array
+bout vout 0 v = time < 700.05n ? 0.9 :
++ time < 900.05n ? 0.9 + out_low :
++ 0.9 + out_high
+rout vout 0 1meg
 .end
