@@ -1,0 +1,37 @@
+# Bench measurements
+
+The measurement of every bench is the .control block of its deck in benches/. tests/test_measures.py reads that block from the deck at test time and runs it with plain ngspice under a synthetic circuit, tests/cases/measure_BENCH.spice, which drives the same node names with ideal sources, B-sources and R/C of known response. The printed "name = value" figures are compared with answers computed in the test, tight enough to catch a factor of 2, a swapped edge or a swapped sign. A run that stops part way is made with a B-source that takes sqrt(-1) from a chosen time, which ends the transient as a failed convergence does. The whole file runs in about 12 s, and every case passes.
+
+    python3 -m pytest -q tests/test_measures.py
+
+## Coverage
+
+| bench | known answer | worst picked in both orders | input that must fail |
+|---|---|---|---|
+| function | ready time, largest held error over the staircase | largest error at the first and at the last sample | late ready, no ready, no array node, run stopped at 2.35 us |
+| settle | last 0.5 mV crossing of an exponential recovery, also with an undershoot tail, and the history figure | slower edge falling and rising | array that never moves, no array node, run stopped at 550 ns |
+| psr | gain of a 10 MHz high pass at 10 MHz and its worst, ripple over eight phases at each level | largest ripple at 0.3 V and at 1.5 V | no array node, no output node, operating point failing at one phase |
+| offset | signed held error and pedestal at each level | | no hold node, no array node, run stopped at 450 ns |
+| wake | ready time and held error at the first hold after ready | | ready at 1.95 us, no ready, no array node |
+| sleep | average of leakage and clock current with a burst before the window | | no supply source, run stopped at 1.5 us |
+| power | average power with a burst before the window | | late ready, no ready, no supply source, run stopped at 2.2 us |
+| noise | kT/C of an RC at 85 C and the added capacitor kT/C | | no output node, no input source |
+| gm | bandwidth at 0.9, 0.2 and 1.6 V and the spread | spread largest at 0.2 V and at 1.6 V | no crossover at 0.2 V, no output node |
+| startup | settling after the ramp and after release, ramp settled early | ramp slower and release slower | bias left off after the ramp, no sense source |
+| stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop |
+| stress | largest pair voltage and junction forward bias, gate to hold, gate to body, boost, first boost after wake, signed strobe margin | largest pair and largest junction in the first and in the last entry of each list, strobe margin smaller at the high and at the low level | strobe that never closes, a switch net that is not there |
+
+The synthetic loops of gm and stability are ideal transconductors into R/C, so Tian's probe returns their exact loop gain. A gm-loop point whose gain stays below unity is left out by the deck, and a case checks that too.
+
+## ngspice behaviour
+
+These were seen with ngspice 45 in the test runs.
+
+- A vector made with let belongs to the plot that is current at the time. Each analysis makes a new current plot, and a name is looked up only in the current plot and in const. A vector made before the first analysis sits in const and is always found.
+- A failed meas leaves a vector of the same name in the current plot unchanged. Without one, the name stays undefined.
+- An if on an undefined vector is false, `$&name` of an undefined vector expands to nothing, and a print that names an undefined vector prints nothing at all.
+- meas avg over a window that runs past the end of the data averages what there is and does not fail.
+- The control block goes on after a failed transient. ngspice exited 1 after a stopped run in the single-transient decks but 0 in the psr phase loop, so the exit code is not a check.
+- `$&name` gives six significant digits, which is 10 uV at 1.5 V.
+
+Several figures are already safe when their input is missing, because the figure is then undefined and its whole print line prints nothing. This holds for settle with no array node or a stopped run, wake with no ready or no array node, offset with no hold or no array node, noise, and the psr ripple with no array node. Startup echoes its figures, and with no sense source it prints "settle_ns = " with no number, which reads as a missing figure.
