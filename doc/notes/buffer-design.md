@@ -23,23 +23,25 @@ The buffer is a unity-gain follower from the hold node (inp) to the DAC switch (
 
 ## Input stage
 
-The P pair (pfet_01v8_lvt, W = 32, L = 2, 64 um2 a device) runs at gm/ID 8 on a 50 uA tail, which gives about 200 uS a side. The N pair (nfet_01v8_lvt, W = 7.5, L = 2, 15 um2) reaches the same inversion coefficient at a full tail. The pairs' drains fold into a summing stage with 50 uA NMOS fold sources and a cascoded pfet_01v8 top mirror. The output branch carries the floating class-AB devices of the output stage between gp and gn. The left branch has none, and the top mirror's gate node is the left cascodes' common drain.
+The P pair (pfet_01v8_lvt, W = 32, L = 2, 64 um2 a device) runs at gm/ID 8 on a 50 uA tail, which gives about 200 uS a side. The N pair (nfet_01v8_lvt, W = 15, L = 2, 30 um2) runs at gm/ID 16 and carries about 11 uA a side once it provides all of gm,ref at the top of the range. The pairs' drains fold into a summing stage with 46 uA NMOS fold sources and a cascoded pfet_01v8 top mirror. The output branch carries the floating class-AB devices of the output stage between gp and gn. The left branch has none, and the top mirror's gate node is the left cascodes' common drain.
 
-The replica loop has three pairs of at least 60 um2 a device. Tp,ref is a copy of the P pair on a copy of IB. Tp is a copy of the P pair on a copy of the P tail current that the monitor pair sees, and Tn has twice the N pair's W and L on a copy of the N tail. Each replica is unbalanced by 100 mV, taken across a 20 kohm res_high_po at 5 uA, with the P replicas near 0.5 V and Tn near 1.15 V. A second folded-cascode summing stage adds the three differential currents, and its output gmctl drives the N tails. The loop is compensated with 0.45 pF on gmctl.
+The fold sources (nfet_01v8, W = 30, L = 5) sit on their own gate line nfold, a pbias unit into an nfet_01v8 diode of W = 3, L = 4. This runs them at gm/ID 7.7, where nbias would give 12, so their gm is about a third lower, and with 2.5 times the area their share of the offset is less than half. The top mirror (W = 32, L = 1.67) runs at gm/ID 10 at low common mode and 6.4 at the top, where it carries the fold current plus half the N tail. ncas comes from a diode of L = 6, which keeps the L = 5 fold sources in saturation at ss. Each cascode gate line (ncas, pcas) has 1 pF of cap_mim_m3_1 to its own rail, because the cascodes pass their gate noise to cp and cn and the Miller capacitors carry it to out. The offset sizing and the attempts behind it are in Buffer offset attempts.
+
+The replica loop has three pairs of at least 60 um2 a device. Tp,ref is a copy of the P pair on a copy of IB. Tp is a copy of the P pair on a copy of the P tail current that the monitor pair sees, and Tn (W = 30, L = 4) has twice the N pair's W and L on a copy of the N tail. Each replica is unbalanced by 100 mV, taken across a 20 kohm res_high_po at 5 uA, with the P replicas near 0.5 V and Tn near 1.15 V. A second folded-cascode summing stage adds the three differential currents, and its output gmctl drives the N tails. The loop is compensated with 0.45 pF on gmctl.
 
 The monitor pair is a quarter-scale copy of the P pair with its gates on inp and its drains joined. Its current is mirrored four times into the Tp tail. Below about 0.8 V the P pair alone carries IB and gmctl would fall to vss. A follower clamp (xcl3) holds gmctl near the gate voltage at which the N tail carries about 0.4% of IB.
 
-The main N tail (xnt) is 18 um wide against 20 um for the Tn tail (xtnt). This trims the small excess of gmN over the replica's at the top of the range.
+The main N tail (xnt) is 15.5 um wide against 20 um for the Tn tail (xtnt). This trims the excess of gmN over the replica's at the top of the range, which is about 10% with equal tails.
 
 ## Output stage
 
-The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.4 pF cap_mim_m3_1, with the capm plate on the cascode node.
+The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.52 pF cap_mim_m3_1, with the capm plate on the cascode node. They were raised from 0.4 pF to recover the phase margin that the larger top mirror costs.
 
-Because the fold sources are fixed, the output branch current rises from about 25 uA at low common mode to 45 uA once the P pair is off. The floating pair is sized for 30 uA a device, so the quiescent current falls from 177 uA at 0.2 V to 113 uA at 1.6 V, where gm,out is 2.9 mS.
+Because the fold sources are fixed, the output branch current rises from about 21 uA at low common mode to 46 uA once the P pair is off. The floating pair is sized for 30 uA a device, so the quiescent current falls from 176 uA at 0.2 V to 111 uA at 1.6 V.
 
 ## Power-down
 
-Each cell has its own kit inverter for bias_en. In power-down the bias lines go to the rails, gp is pulled to vdd and gn to vss, the class-AB gate lines are pulled to the rails, and gmctl, ntail and the clamp gate are pulled to vss. The output is left floating.
+Each cell has its own kit inverter for bias_en. In power-down the bias lines go to the rails, gp is pulled to vdd and gn to vss, the class-AB gate lines are pulled to the rails, and gmctl, ntail, nfold and the clamp gate are pulled to vss. The output is left floating.
 
 ## Benches
 
@@ -49,35 +51,34 @@ The stability bench takes the buffer's phase margin in the same way with the DAC
 
 ## Results
 
-Schematic. The bandwidth, margin and pole figures come from the gm and stability benches. The settling, slew, ripple, current and offset figures come from separate decks of the buffer and bias alone, which are not among the project's benches. The settling decks drive the hold node from a source through 200 ohm into the hold capacitor, with the DAC array precharged 1.2 V away (0.3 to 1.5 V and back, both levels). The slew figure is taken between 20 and 80% of a 0.3 to 1.5 V input step with the DAC switch closed.
+Schematic, from the project's benches. The systematic offset comes from an operating point of the buffer and bias alone with the input driven directly.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain bandwidth at 0.9 V (MHz) | 34.5 | 27.3 | 42.4 |
-| ugb spread, 0.2 to 1.6 V (%) | 3.2 | 4.1 | 2.8 |
-| buffer phase margin, worst (deg) | 69.5 | 72.1 | 64.4 |
-| phase margin, DAC switch open (deg) | 69.9 | 73.0 | 65.6 |
-| non-dominant pole (MHz, times ugb) | 89, 2.6 | 84, 3.1 | 92, 2.2 |
-| mirror pole (MHz, times ugb) | 440, 12.8 | 588, 21.6 | 462, 10.9 |
-| gm loop phase margin (deg) | 65.9 | 69.0 | 63.7 |
-| gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.1 to 1.6 |
-| settling to 0.5 mV after the DAC kick (ns) | 13.9 to 21.4 | 14.2 to 30.4 | 12.7 to 14.0 |
-| slew, rising and falling (V/us) | 37, 85 | 16, 51 | 81, 125 |
-| ripple at the DAC for 50 mVpp at 10 MHz (mVpp) | 6.6 | 2.7 | 5.6 |
-| supply current, bias and buffer (uA) | 516 | 325 | 943 |
-| power-down current, bias and buffer (nA) | 2.6 | 0.1 | 706 |
-| systematic offset at 0.3, 0.9, 1.5 V (mV) | 0.2, 0.2, 0.9 | 0.3, 0.4, 1.0 | 0.8, 0.5, 1.4 |
+| unity-gain bandwidth at 0.9 V (MHz) | 26.4 | 20.7 | 32.7 |
+| ugb spread, 0.2 to 1.6 V (%) | 3.6 | 7.4 | 9.1 |
+| buffer phase margin, worst (deg) | 68.0 | 71.2 | 63.0 |
+| phase margin, DAC switch open (deg) | 68.4 | 71.2 | 63.9 |
+| non-dominant pole (MHz, times ugb) | 64, 2.4 | 53, 2.6 | 70, 2.1 |
+| mirror pole (MHz, times ugb) | 246, 9.3 | 331, 15.9 | 246, 7.5 |
+| gm loop phase margin (deg) | 53.5 | 57.3 | 51.5 |
+| gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
+| settling, hold edge to 0.5 mV (ns) | 54.5 | 58.6 | 20.0 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 7.2 | 9.4 | 6.0 |
+| systematic offset at 0.3, 0.9, 1.5 V, buffer alone (mV) | 0.2, 0.2, 1.5 | 0.3, 0.5, 1.8 | 0.7, 0.5, 1.9 |
 
-At tt the supply current splits into 30 uA for the bias, 300 to 315 uA for the input stage and 121 to 185 uA for the output stage.
+The whole macro draws 0.90 mW at tt on the power bench. The offset bench over its 30 fixed seeds at tt gives a sigma of 2.11, 2.10 and 3.01 mV at 0.3, 0.9 and 1.5 V. The same 30 seeds on the gm bench give a ugb spread from 2.1 to 9.2%. The noise bench estimates 240 uV held at tt, of which 227 uV is the buffer and the sampling network, and the fold sources (about 160 uV) and the top mirror (about 90 uV) are the largest terms.
 
-A fixed-seed mismatch run of 30 samples at tt gives an offset sigma of 2.7, 2.8 and 3.9 mV at 0.3, 0.9 and 1.5 V. The same 30 seeds on the gm bench give a ugb spread from 1.9 to 9.0% (mean 4.6%, sigma 1.9%).
+At the fast corner with the supply at 1.71 V (85 C) the ugb spread is 10.5%, because the bandwidth at 1.6 V in drops to 27.9 MHz against 31.1 MHz at 0.9 V. The phase margin is 62.7 deg and the gm loop margin 52.1 deg.
 
-At the fast corner with the supply at 1.71 V (85 C) the ugb spread is 7.6%, because the N pair nears triode at 1.6 V in and the bandwidth there drops to 37.6 MHz against 40.7 MHz at 0.9 V. The phase margin is 64.3 deg, the gm loop margin 65.3 deg, and the settling after the DAC kick 13.7 to 16.5 ns.
+The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and falling at tt) were not repeated after the Miller capacitors grew from 0.4 to 0.52 pF, so the part of the slew set by the tail current and Cc is now about a quarter lower.
 
 ## Open items
 
-- The offset sigma at 1.5 V (3.9 mV) is above the 3 mV budget. The top mirror and the fold sources each refer about 2.5 times their Vth mismatch to the input at the top of the range.
-- The non-dominant pole by the -135 deg measure is 2.2 to 3.1 times the unity-gain frequency, below the 3 fu target at tt and ff, and the margin at ff is 64.4 deg against a 65 deg target. Raising gm,out by a third moved this measure by less than 5%, so the DAC switch and the fold nodes set it as much as the output pole does.
-- A rising step that carries the input from the P-pair range into the N-pair range slews at 50 V/us only up to about 1.1 V. The rest waits for gmctl to climb from the clamp, which takes about 20 ns at tt and longer at ss, so the rising 20 to 80% slew is 37 V/us at tt and 16 V/us at ss against 50 V/us.
-- The unity-gain bandwidth at tt is 34.5 MHz against 40 MHz in the budget.
-- The output stage draws up to 185 uA at tt against its 150 uA budget, and the buffer with bias 516 uA in all (0.93 mW).
+- The offset sigma at 1.5 V (3.0 mV) sits at the 3 mV budget, and the top mirror still gives 2.7 mV of it. offset_1p5 misses (15.6 mV) by the pedestal mean of -7.3 mV.
+- The held ripple at ss (9.4 mVpp) is close to the 10 mVpp limit. It grows as the Miller capacitors grow, so any further phase margin must come from elsewhere.
+- The non-dominant pole by the -135 deg measure is 2.1 to 2.6 times the unity-gain frequency, below the 3 fu target.
+- A rising step that carries the input from the P-pair range into the N-pair range slews at the full rate only up to about 1.1 V. The rest waits for gmctl to climb from the clamp.
+- The unity-gain bandwidth at tt is 26.4 MHz against 40 MHz in the budget.
+- The held noise estimate (240 uV) is above the 200 uV stretch row. The fold sources dominate, and they have no headroom left for a lower gm/ID at ss.
+- The output stage draws up to 185 uA at tt against its 150 uA budget.

@@ -11,3 +11,5 @@ The first summing stage used pfet_01v8_lvt for the top mirror (xml, xmr) at W = 
 The mirror carries the fold current plus half the N tail at the top of the range, so its gm is 2.5 times the input gm there. Shrinking its area at the same current raised the mirror pole but not the offset enough (W = 16, L = 1.4 gave 4.35 mV at 1.5 V with 2.9 mV systematic offset at tt and 13.5 mV at ff, because the mirror then leaves saturation at ff). A lower pcas for more mirror headroom squeezed the right PMOS cascode against gp, which sits only 0.5 V below vdd at ff.
 
 The top mirror is now pfet_01v8 at the same size. Its Vth mismatch coefficient is about half that of pfet_01v8_lvt, and its higher threshold still leaves the mirror node at 0.47 V at ss, 1.71 V and 1.5 V in. The replica summing stage's mirror (xrml, xrmr) was changed the same way, because its mismatch shows up directly as a gm error in the constant-gm loop.
+
+The mirror was later resized to W = 32, L = 1.67 um to lower its referred offset further, which leaves the mirror node at 0.38 V at ss and 1.5 V in. Buffer offset attempts records the steps.
