@@ -33,7 +33,8 @@ xstrobe_load strobe 0 0 vdd vdd strobe_b sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 save v(vdd) v(vin) v(hold) v(strobe) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.well)
-+ v(xdut.pass_gate) v(xdut.pair_mid) v(xdut.awake) v(xdut.start_stack) v(xdut.discharge) v(xdut.gate_sense)
++ v(xdut.pass_gate) v(xdut.pair_mid) v(xdut.charge_supply) v(xdut.start_stack) v(xdut.discharge) v(xdut.gate_sense)
++ v(xdut.cascode_gate)
 tran 20p 2200n
 
 let supply = v(vdd)
@@ -45,14 +46,15 @@ let bottom = v(xdut.bottom)
 let well = v(xdut.well)
 let pass = v(xdut.pass_gate)
 let mid = v(xdut.pair_mid)
-let awake = v(xdut.awake)
+let charge = v(xdut.charge_supply)
 let start = v(xdut.start_stack)
 let discharge = v(xdut.discharge)
 let sense = v(xdut.gate_sense)
+let cascode = v(xdut.cascode_gate)
 
 * terminal pairs of every device with a terminal on gate, top or pass_gate
-set first = ( vin vin vin gate gate hold vin gate vin gate mid awake awake top gate gate pass pass pass pass supply gate gate supply gate supply sense )
-set second = ( gate hold well hold well well bottom bottom mid mid well top bottom bottom pass top top bottom supply start start supply discharge discharge sense sense discharge )
+set first = ( vin vin vin gate gate hold vin gate vin gate mid charge charge top gate gate pass pass pass pass cascode gate gate cascode gate cascode sense )
+set second = ( gate hold well hold well well bottom bottom mid mid well top bottom bottom pass top top bottom cascode start start cascode discharge discharge sense sense discharge )
 let max_pair_v = 0
 let k = 1
 repeat 27
@@ -70,7 +72,7 @@ end
 
 * junctions, p side then n side
 set anode = ( well well bottom well bottom bottom bottom bottom discharge discharge start gate pass well bottom discharge start 0 0 0 0 )
-set cathode = ( vin hold vin mid gate pass top awake gate sense pass top top supply supply supply supply bottom well discharge start )
+set cathode = ( vin hold vin mid gate pass top charge gate sense pass top top supply supply supply supply bottom well discharge start )
 let junction_fwd_v = -10
 let k = 1
 repeat 21

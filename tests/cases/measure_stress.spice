@@ -22,7 +22,8 @@ vbottom bottom 0 0
 vwell well 0 pwl(0 0.1 1240n 0.1 1250n {well_forward} 1260n 0.1)
 vpass pass_gate 0 0
 vmiddle pair_mid 0 0
-vawake awake 0 0
+vcharge charge_supply 0 0
+vcascode cascode_gate 0 {vdd}
 vstart start_stack 0 pwl(0 0 1390n 0 1400n {start_low} 1410n 0)
 vdischarge discharge 0 0
 vsense gate_sense 0 pwl(0 0 1290n 0 1300n {sense_low} 1310n 0)

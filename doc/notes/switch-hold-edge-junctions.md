@@ -6,4 +6,4 @@ The gate also fell faster than the bottom plate, by up to 0.5 V, because xtie on
 
 gate_sense lagged the falling gate by 0.35 V and forward-biased its own well against the gate diffusion of xsense. xsense now shares the discharge well, whose potential falls ahead of the gate.
 
-The starter cascode xstart_cas still forward-biases its well by up to 0.35 V at ff at the hold edge of a 1.6 V sample, because start_stack sits at vdd minus a threshold in track while pass_gate follows top down to about 1 V. Making xstart_cas short (L = 0.15 um) lets it follow pass_gate down and took the figure from 0.41 V to 0.35 V.
+The starter cascode xstart_cas forward-biased its well by up to 0.35 V at ff at the hold edge of a 1.6 V sample. start_stack sits at a threshold below the cascode gate in track, and when release pulled the gate and the bottom plate from 0.5 V to vss within 60 ps, pass_gate followed the top plate down faster than the cascode could discharge start_stack. Making xstart_cas short (L = 0.15 um) took the figure from 0.41 V to 0.35 V. The last 0.5 V of the gate is now a ramp of about 1 ns through a weak xdis_low, with the strong clamps one delay cell later, and the cascode gate sits below vdd, so the figure is 0.27 V at ff.
