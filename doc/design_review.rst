@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each fault below comes with the case that shows it, the fix that went into the plan and the bench or run that covers it now. The cases R1 to R12 came from the first reading. S1 to S4 came from a second reading of the plan and were each checked with a short simulation before the fix went into the circuit or bench.
+The plan of the macro was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each fault below comes with the case that shows it, the fix that went into the plan and the bench or run that covers it now. The cases R1 to R12 came from the first reading. S1 to S4 came from a second reading of the plan. S1 to S3 were each shown with a short scratch simulation of the plan before the fix went into the circuit, and S4 by the psr bench itself.
 
 Figures are schematic simulations. Corner figures are given as tt / ss / ff and come from one whole ``signoff run signoff/isahold.toml``. A run named "scratch" is a one-off deck at one corner that is not part of the project's benches.
 
