@@ -303,16 +303,6 @@ def test_sleep_known_answer(tmp_path):
     assert run["idd_ua"] == pytest.approx(1e6 * (VDD / 600e3 + 20e-6 * 19e-9 / 200e-9), abs=0.01)
 
 
-def test_sleep_missing_supply_fails(tmp_path):
-    run = simulate(tmp_path, "sleep", rename={"vddm": "vsupply"})
-    assert_failed(run, "idd_ua")
-
-
-def test_sleep_truncated_run_fails(tmp_path):
-    run = simulate(tmp_path, "sleep", abort="time > 1.5u")
-    assert_failed(run, "idd_ua")
-
-
 # power
 
 def test_power_known_answer(tmp_path):
@@ -331,14 +321,21 @@ def test_power_missing_ready_fails(tmp_path):
     assert_failed(run, "active_mw")
 
 
-def test_power_missing_supply_fails(tmp_path):
-    run = simulate(tmp_path, "power", rename={"vddm": "vsupply"})
-    assert_failed(run, "active_mw")
+# supply averages
+
+AVERAGES = [("sleep", "idd_ua", "time > 1.5u"), ("power", "active_mw", "time > 2.2u")]
 
 
-def test_power_truncated_run_fails(tmp_path):
-    run = simulate(tmp_path, "power", abort="time > 2.2u")
-    assert_failed(run, "active_mw")
+@pytest.mark.parametrize("bench, figure, stop", AVERAGES, ids=["sleep", "power"])
+def test_average_missing_supply_fails(tmp_path, bench, figure, stop):
+    run = simulate(tmp_path, bench, rename={"vddm": "vsupply"})
+    assert_failed(run, figure)
+
+
+@pytest.mark.parametrize("bench, figure, stop", AVERAGES, ids=["sleep", "power"])
+def test_average_truncated_run_fails(tmp_path, bench, figure, stop):
+    run = simulate(tmp_path, bench, abort=stop)
+    assert_failed(run, figure)
 
 
 # noise
