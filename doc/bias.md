@@ -21,14 +21,14 @@ In power-down pg and pbias are pulled to vdd, nbias and su to vss, and the start
 
 ## Results
 
-From the startup bench (schematic). The bias is loaded by the buffer. settle_ns is the longer of two times: from the end of a 3 us supply ramp with bias_en high, and from the bias_en release after 2 us of power-down, until the bias cell's supply current stays within 1% of its final value. The bench uses gear integration, because the trapezoidal method rings on the supply current at every step and hides the 1% band.
+From the startup bench in one whole `signoff run signoff/isahold.toml` (schematic). The bias is loaded by the buffer. settle_ns is the longer of two times: from the end of a 3 us supply ramp with bias_en high, and from the bias_en release after 2 us of power-down, until the bias cell's supply current stays within 1% of its final value. The bench uses gear integration, because the trapezoidal method rings on the supply current at every step and hides the 1% band.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bias cell current (uA) | 29.9 | 22.0 | 43.9 |
-| settling after bias_en release (ns) | 246 | 280 | 221 |
+| settling after bias_en release (ns) | 241 | 310 | 196 |
 | settling after the supply ramp (ns) | 0 | 0 | 0 |
 
-After the ramp the current is already within 1% before vdd reaches its final value, because the beta multiplier's current depends little on the supply. At the fast corner with the supply at 1.71 V the bias draws 42.3 uA and settles in 229 ns.
+After the ramp the current is already within 1% before vdd reaches its final value, because the beta multiplier's current depends little on the supply. A scratch run at the fast corner with the supply at 1.71 V, on the buffer before its offset changes, drew 42.3 uA and settled in 229 ns.
 
-The bias current moves by a factor of two between ss and ff (res_high_po high and cold against low and hot), and the buffer's unity-gain bandwidth follows it from 27 to 42 MHz.
+The bias current moves by a factor of two between ss and ff (res_high_po high and cold against low and hot), and the buffer's unity-gain bandwidth follows it from 21 to 33 MHz.

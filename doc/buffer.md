@@ -51,7 +51,7 @@ The stability bench takes the buffer's phase margin in the same way with the DAC
 
 ## Results
 
-Schematic, from the project's benches. The systematic offset comes from an operating point of the buffer and bias alone with the input driven directly.
+Schematic. The bench figures come from one whole `signoff run signoff/isahold.toml`. The systematic offset comes from an operating point of the buffer and bias alone with the input driven directly.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -63,13 +63,13 @@ Schematic, from the project's benches. The systematic offset comes from an opera
 | mirror pole (MHz, times ugb) | 246, 9.3 | 331, 15.9 | 246, 7.5 |
 | gm loop phase margin (deg) | 53.5 | 57.3 | 51.5 |
 | gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
-| settling, hold edge to 0.5 mV (ns) | 54.5 | 58.6 | 20.0 |
-| held ripple for 50 mVpp at 10 MHz (mVpp) | 7.2 | 9.4 | 6.0 |
+| settling, hold edge to 0.5 mV (ns) | 54.7 | 58.1 | 22.0 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 7.3 | 9.4 | 6.0 |
 | systematic offset at 0.3, 0.9, 1.5 V, buffer alone (mV) | 0.2, 0.2, 1.5 | 0.3, 0.5, 1.8 | 0.7, 0.5, 1.9 |
 
-The whole macro draws 0.90 mW at tt on the power bench. The offset bench over its 30 fixed seeds at tt gives a sigma of 2.11, 2.10 and 3.01 mV at 0.3, 0.9 and 1.5 V. The same 30 seeds on the gm bench give a ugb spread from 2.1 to 9.2%. The noise bench estimates 240 uV held at tt, of which 227 uV is the buffer and the sampling network, and the fold sources (about 160 uV) and the top mirror (about 90 uV) are the largest terms.
+The whole macro draws 0.90 mW at tt on the power bench. With the sampling switch before its pedestal return, the offset bench over its 30 fixed seeds at tt (signoff sim) gave a sigma of 2.11, 2.10 and 3.01 mV at 0.3, 0.9 and 1.5 V. The same 30 seeds on the gm bench give a ugb spread from 2.1 to 9.2%. The noise bench estimates 240 uV held at tt, of which 227 uV is the buffer and the sampling network, and the fold sources (about 160 uV) and the top mirror (about 90 uV) are the largest terms.
 
-At the fast corner with the supply at 1.71 V (85 C) the ugb spread is 10.5%, because the bandwidth at 1.6 V in drops to 27.9 MHz against 31.1 MHz at 0.9 V. The phase margin is 62.7 deg and the gm loop margin 52.1 deg.
+In a scratch run at the fast corner with the supply at 1.71 V (85 C) the ugb spread is 10.5%, because the bandwidth at 1.6 V in drops to 27.9 MHz against 31.1 MHz at 0.9 V. The phase margin is 62.7 deg and the gm loop margin 52.1 deg.
 
 The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and falling at tt) were not repeated after the Miller capacitors grew from 0.4 to 0.52 pF, so the part of the slew set by the tail current and Cc is now about a quarter lower.
 

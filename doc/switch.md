@@ -72,6 +72,8 @@ The stress bench (benches/stress.spice) runs the switch with hold_cap, 0.3 pF fo
 
 max_pair_v covers every terminal pair of every device with a terminal on gate, top or pass_gate, and the boost capacitor. The gate terminal of the three cascodes is cascode_gate and that of the charger is charge_supply, the nets those devices are on. junction_fwd_v covers the n+ diffusions of those devices against their wells, the p+ diffusions against the n-well on top, the wells against the deep n-well and the substrate diffusions of xwell_off, xbottom_off, xdis and xstart_on. strobe_margin_ns is the time from the gate crossing hold + 0.3 V to strobe crossing vdd/2, the smaller of a 1.6 V and a 0.2 V sample.
 
+The table below is from one whole `signoff run signoff/isahold.toml`.
+
 | figure (schematic) | tt | ss | ff |
 |---|---|---|---|
 | max_pair_v (V) | 1.800 | 1.743 | 1.890 |
