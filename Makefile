@@ -1,14 +1,34 @@
-PYTHON ?= python3
+PYTHON := build/venv/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := hold_cap
 
-.PHONY: all function tables test bench
+.PHONY: all function tables test bench venv layout
 
 all: function
+
+venv: build/venv/ready
+
+build/venv/ready: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# layout
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(wildcard layout/common/*.py) build/venv/ready
+	$(PYTHON) layout/$*.py $@
+
+.PHONY: plots
+plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 function: build/sequencer.vvp
 	signoff sim signoff/isahold.toml function --corner tt
@@ -16,9 +36,9 @@ function: build/sequencer.vvp
 bench: build/sequencer.vvp
 	signoff sim signoff/isahold.toml $(BENCH) --corner $(CORNER)
 
-tables:
+tables: build/venv/ready
 	$(PYTHON) scripts/gmid.py
 
-test: build/sequencer.vvp
+test: build/sequencer.vvp build/venv/ready layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
