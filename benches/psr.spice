@@ -6,8 +6,9 @@ isahold supply ripple at the held output
 
 xdut vin_pin vout clk_buf bias_en strobe vddm 0 isahold_core
 xdac vout dac strobe vprev vdda 0 dac_load
-xclock clk 0 0 vdda vdda clk_buf sky130_fd_sc_hd__buf_2
-xenable en 0 0 vdda vdda bias_en sky130_fd_sc_hd__buf_2
+* clock and enable buffers on the rippled supply, as in the macro
+xclock clk 0 0 vddm vddm clk_buf sky130_fd_sc_hd__buf_2
+xenable en 0 0 vddm vddm bias_en sky130_fd_sc_hd__buf_2
 
 * 50 mVpp of 10 MHz; its phase against the hold edge is stepped between runs
 vddm vddm 0 dc {vdd} ac 1 sin({vdd} 25m 10meg 0 0 {ripple_phase})
@@ -66,10 +67,51 @@ if lowest < 0
   echo "error: a phase has no held value"
   quit 1
 end
-let ripple_0p3_mvpp = 1000*(vecmax(level_0p3) - vecmin(level_0p3))
-let ripple_0p9_mvpp = 1000*(vecmax(level_0p9) - vecmin(level_0p9))
-let ripple_1p5_mvpp = 1000*(vecmax(level_1p5) - vecmin(level_1p5))
-let held_ripple_mvpp = max(ripple_0p3_mvpp, max(ripple_0p9_mvpp, ripple_1p5_mvpp))
+
+* first harmonic over the eight phases, twice its amplitude, and the rms residual of the fit
+* eight equal steps make these sums the least-squares fit
+compose held_mv values $held_0p3 $held_0p9 $held_1p5
+let held_mv = 1000*held_mv
+let angle = 45*vector(8)*3.14159265358979/180
+let ripple = vector(3)
+let phase = vector(3)
+let residual = vector(3)
+let k = 0
+while k < 3
+  let first = 8*k
+  let last = 8*k + 7
+  let held = held_mv[$&first,$&last]
+  let in_phase = 2*mean(held*cos(angle))
+  let quadrature = 2*mean(held*sin(angle))
+  let fitted = mean(held) + in_phase*cos(angle) + quadrature*sin(angle)
+  let residual[k] = sqrt(mean((held - fitted)^2))
+  let ripple[k] = 2*sqrt(in_phase^2 + quadrature^2)
+
+  * phase of the ripple's peak, held = mean + amplitude sin(angle + phase)
+  let turn = 0
+  if quadrature < 0
+    let turn = 180
+  end
+  if quadrature = 0
+    let quadrature = 1e-30
+  end
+  let phase[k] = 180*atan(in_phase/quadrature)/3.14159265358979 + turn
+  let k = k + 1
+end
+let ripple_0p3_mvpp = ripple[0]
+let ripple_0p9_mvpp = ripple[1]
+let ripple_1p5_mvpp = ripple[2]
+let held_ripple_mvpp = vecmax(ripple)
+let worst = 0
+if ripple[1] > ripple[worst]
+  let worst = 1
+end
+if ripple[2] > ripple[worst]
+  let worst = 2
+end
+let ripple_phase_deg = phase[worst]
+let fit_residual_mv = vecmax(residual)
 print ripple_0p3_mvpp ripple_0p9_mvpp ripple_1p5_mvpp held_ripple_mvpp
+print ripple_phase_deg fit_residual_mv
 .endc
 .end

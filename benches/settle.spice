@@ -55,6 +55,7 @@ let history_mv = 1000*abs(after_high - after_low)
 meas tran array_low find v(dac) at=799.5e-9
 meas tran array_high find v(dac) at=999.5e-9
 let history_array_mv = 1000*abs(array_high - array_low)
-print settle_ns history_mv history_array_mv
+let array_gap_mv = 1000*max(abs(array_low - after_low), abs(array_high - after_high))
+print settle_ns history_mv history_array_mv array_gap_mv
 .endc
 .end

@@ -27,8 +27,8 @@ xdac out dac strobe vprev vdd 0 dac_load
 vin2 src2 0 {vcm}
 rin2 src2 inp2 200
 xhold2 inp2 0 hold_cap
-xinput inp2 out2 gp2 gn2 cp2 cn2 gmctl2 ntail2 pbias nbias bias_en vdd 0 input_stage
-xoutput gp2 gn2 cp2 cn2 out2 pbias nbias bias_en vdd 0 output_stage
+xinput inp2 out2 gp2 gn2 cn2 gmctl2 ntail2 pbias nbias bias_en vdd 0 input_stage
+xoutput gp2 gn2 cn2 out2 pbias nbias bias_en vdd 0 output_stage
 vgprobe gmctl2 ntail2 dc 0 ac {1-swg}
 igprobe 0 ntail2 dc 0 ac {swg}
 vprev2 prev_src2 0 {vcm}

@@ -1,6 +1,6 @@
 .subckt buffer inp inn out pbias nbias bias_en vdd vss
-xinput inp inn gp gn cp cn gmctl gmctl pbias nbias bias_en vdd vss input_stage
-xoutput gp gn cp cn out pbias nbias bias_en vdd vss output_stage
+xinput inp inn gp gn cn gmctl gmctl pbias nbias bias_en vdd vss input_stage
+xoutput gp gn cn out pbias nbias bias_en vdd vss output_stage
 
 * est wire
 xwo out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -1,4 +1,4 @@
-.subckt input_stage inp inn gp gn cp cn gmctl ntail pbias nbias bias_en vdd vss
+.subckt input_stage inp inn gp gn cn gmctl ntail pbias nbias bias_en vdd vss
 xinv bias_en vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
 
 * cascode bias, one 5 uA unit each
@@ -9,7 +9,7 @@ xcb3 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 
 xcb4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1 pF on each cascode gate line, because the cascodes pass their gate noise
-* to cp and cn and on through the miller capacitors to out
+* into the summing nodes and on to out
 xdn ncas vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xdp pcas vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -24,9 +24,10 @@ xp1 cnl inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=
 xp2 cn inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 * n pair, 30 um2, gm/id 16 at l=2 and 11 uA a side once it carries all of gm,ref
-* xnt is 15.5 um against 20 um for the tn tail, because its higher drain voltage and the n pair's bias
-* otherwise leave gmN about 10% above gm,ref at the top of the range
-xnt ntail_s ntail vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=2 ad=4.495 as=4.495 pd=31.58 ps=31.58
+* xnt is 18 um against 20 um for the tn tail, which sets the bandwidth at the top of the range level
+* with the p pair's at the bottom, because the n pair's current reaches the miller node through the
+* class-ab control
+xnt ntail_s ntail vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xn1 cpl inn ntail_s vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xn2 cp inp ntail_s vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

@@ -1,4 +1,4 @@
-.subckt output_stage gp gn cp cn out pbias nbias bias_en vdd vss
+.subckt output_stage gp gn cn out pbias nbias bias_en vdd vss
 xinv bias_en vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
 
 * push-pull, 150 uA quiescent at mid range, gm/id 12 at l=0.15, gm,out 3.5 mS
@@ -21,8 +21,10 @@ xbn2 vbn vbn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xbns vbn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * cascode miller capacitors, 0.52 pF each, capm plate on the cascode node
-xccp cp out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xccn cn out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+* both go to the nmos cascode source, because the pmos one follows vdd and would feed
+* the supply ripple through the capacitors into gp
+xcc1 cn out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcc2 cn out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 * power-down, output left floating
 xoff1 gp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

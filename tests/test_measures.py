@@ -165,6 +165,14 @@ def test_settle_known_answer(tmp_path):
     assert run["settle_ns"] == pytest.approx(settle_ns(8e-9), abs=0.1)
     assert run["history_mv"] == pytest.approx(0.35, abs=0.01)
     assert run["history_array_mv"] == pytest.approx(0.3, abs=0.01)
+    assert run["array_gap_mv"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("params", [{"history_low": "-0.7m", "out_low": "0.1m"}, {"history_high": "0.4m", "out_high": "-0.4m"}],
+                         ids=["after_low", "after_high"])
+def test_settle_array_gap_in_both_orders(tmp_path, params):
+    run = simulate(tmp_path, "settle", params=params)
+    assert run["array_gap_mv"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_settle_takes_last_crossing(tmp_path):
@@ -187,17 +195,17 @@ def test_settle_frozen_array_fails(tmp_path):
 
 def test_settle_missing_array_fails(tmp_path):
     run = simulate(tmp_path, "settle", rename={"dac": "array"})
-    assert_failed(run, "settle_ns", "history_array_mv")
+    assert_failed(run, "settle_ns", "history_array_mv", "array_gap_mv")
 
 
 def test_settle_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "settle", rename={"vout": "output"})
-    assert_failed(run, "history_mv")
+    assert_failed(run, "history_mv", "array_gap_mv")
 
 
 def test_settle_truncated_run_fails(tmp_path):
     run = simulate(tmp_path, "settle", abort="time > 550n")
-    assert_failed(run, "settle_ns", "history_mv", "history_array_mv")
+    assert_failed(run, "settle_ns", "history_mv", "history_array_mv", "array_gap_mv")
 
 
 # psr
@@ -224,6 +232,20 @@ def test_psr_worst_level_in_both_orders(tmp_path, amplitudes):
     for level, amplitude in zip(("0p3", "0p9", "1p5"), amplitudes):
         assert run[f"ripple_{level}_mvpp"] == pytest.approx(amplitude, abs=0.02)
     assert run["held_ripple_mvpp"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("theta", [30, -120, 200])
+def test_psr_fit_phase(tmp_path, theta):
+    run = simulate(tmp_path, "psr", params={"theta": theta})
+    assert run["held_ripple_mvpp"] == pytest.approx(3.0, abs=0.02)
+    assert (run["ripple_phase_deg"] - theta + 180) % 360 - 180 == pytest.approx(0, abs=0.5)
+    assert run["fit_residual_mv"] < 0.01
+
+
+def test_psr_second_harmonic_left_in_residual(tmp_path):
+    run = simulate(tmp_path, "psr", params={"second": "1m"})
+    assert run["ripple_0p9_mvpp"] == pytest.approx(2.0, abs=0.02)
+    assert run["fit_residual_mv"] == pytest.approx(0.5 / math.sqrt(2), abs=0.01)
 
 
 def test_psr_missing_array_fails(tmp_path):

@@ -9,10 +9,13 @@ csupply vddm pass 15.91549p
 rsupply pass 0 1k
 evout vout 0 pass 0 0.1
 
-* held value moves with the ripple phase by exactly amp peak to peak, with its
-* extremes at 45 and 225 degrees, and a different amp at each level
-.param sine = {sin((ripple_phase + 45)*3.14159265358979/180)}
-.param swing = {(1 + sine)*(1 + sine)/4}
-bdac dac 0 v = held_offset + (time < 200n ? 0.3 + amp_low*swing : time < 400n ? 0.9 + amp_mid*swing : 1.5 + amp_high*swing)
+* held value moves with the ripple phase as a sine of amp peak to peak with its peak at
+* ripple_phase = 90 - theta degrees, a different amp at each level, plus a second harmonic of
+* second peak to peak that the first-harmonic fit must leave in its residual
+.param theta=30 second=0
+.param radians = {ripple_phase*3.14159265358979/180}
+.param swing = {0.5*sin(radians + theta*3.14159265358979/180) + 0.5*(second/amp_mid)*sin(2*radians)}
+.param swing_low = {0.5*sin(radians + theta*3.14159265358979/180)}
+bdac dac 0 v = held_offset + (time < 200n ? 0.3 + amp_low*swing_low : time < 400n ? 0.9 + amp_mid*swing : 1.5 + amp_high*swing_low)
 rdac dac 0 1meg
 .end
