@@ -4,8 +4,19 @@
 .include buffer.spice
 .include ../rtl/sequencer_cosim.spice
 
+.subckt switch_wells well bottom discharge start_stack vdd
+* p-well junctions of the switch to its deep n-well on vdd, est
+* magic extracts no p-well to deep n-well diode, so these stay outside the drawn switch
+* the kit's pw2dn diode is left out because its near-zero series resistance stalls the time step
+xwell well vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xbottom bottom vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdischarge discharge vdd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xstart start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+.ends switch_wells
+
 .subckt isahold_core vin vout clk bias_en strobe vdd vss
-xswitch vin hold clk bias_en strobe vdd vss sampling_switch
+xswitch vin hold clk bias_en strobe well bottom discharge start_stack vdd vss sampling_switch
+xwells well bottom discharge start_stack vdd switch_wells
 xhold hold vss hold_cap
 xbias pbias nbias bias_en vdd vss bias
 xbuffer hold vout vout pbias nbias bias_en vdd vss buffer

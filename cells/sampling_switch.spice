@@ -1,4 +1,4 @@
-.subckt sampling_switch vin hold clk bias_en strobe vdd vss
+.subckt sampling_switch vin hold clk bias_en strobe well bottom discharge start_stack vdd vss
 
 * clock phases
 xtrack clk bias_en vss vss vdd vdd track sky130_fd_sc_hd__and2_1
@@ -7,12 +7,13 @@ xtrack_delay track_b vss vss vdd vdd track_delay sky130_fd_sc_hd__dlygate4sd3_1
 xtrack_late track_delay vss vss vdd vdd track_late sky130_fd_sc_hd__dlygate4sd3_1
 xhold_phase track_b track_late vss vss vdd vdd discharge_on sky130_fd_sc_hd__or2_1
 xsleep bias_en vss vss vdd vdd sleep sky130_fd_sc_hd__inv_1
-xawake sleep vss vss vdd vdd awake sky130_fd_sc_hd__inv_1
 
 * gate sense, start and release
 * the nor3 trips near 0.5 V, so release and strobe wait until the switch is off at the lowest held level
+* sleep acts on start and the bottom clamp only through gate_low, so a sleep entered during track
+* first discharges the gate as a hold edge does
 xgate_low gate_sense gate_sense gate_sense vss vss vdd vdd gate_low sky130_fd_sc_hd__nor3_1
-xstart track gate_low sleep vss vss vdd vdd start sky130_fd_sc_hd__a21o_1
+xstart track sleep gate_low vss vss vdd vdd start sky130_fd_sc_hd__o21a_1
 xrelease gate_low discharge_on vss vss vdd vdd release sky130_fd_sc_hd__and2_1
 xstrobe release vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 
@@ -21,7 +22,11 @@ xstrobe release vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 * is a slow ramp and start_stack can follow pass_gate down
 xgate_low_delay gate_low vss vss vdd vdd gate_low_late sky130_fd_sc_hd__dlygate4sd3_1
 xsettled release gate_low_late vss vss vdd vdd settled sky130_fd_sc_hd__and2_1
-xbottom_low gate_low gate_low_late sleep vss vss vdd vdd bottom_low sky130_fd_sc_hd__a21o_1
+xbottom_low gate_low_late sleep gate_low vss vss vdd vdd bottom_low sky130_fd_sc_hd__o21a_1
+
+* charger supply, on until sleep finds the gate low
+xcharge_on sleep gate_low vss vss vdd vdd charge_on sky130_fd_sc_hd__nand2_1
+xcharge_off charge_on vss vss vdd vdd charge_off sky130_fd_sc_hd__inv_1
 
 * switch and well selector, isolated well
 xsw vin gate hold well sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=1.31 pd=10.16 ps=0.58 $ 280 ohm at ss against 300, two fingers with hold on the shared middle diffusion
@@ -48,9 +53,10 @@ xbottom_off bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32
 * charge_supply sits 20 to 45 mV below vdd, because the bottom plate is pulled about 15 mV below vss
 * while the gate is charged at the start of track and the charger's drain sits in the bottom-plate well
 xcharge charge_supply charge_supply top bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt with its body on bottom, w=6 makes up the refill lost in the feed
-xcharge_feed charge_supply vss awake vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kohm, limits the wake-up rush with the awake inverter
+xcharge_feed charge_supply vss charge_on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kohm, limits the wake-up rush with the nand
 xcharge_bleed charge_supply charge_supply charge_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.3 to 4.8 uA while awake, none in sleep
 xcharge_bleed2 charge_mid charge_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcharge_clamp charge_supply charge_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds charge_supply at vss while top empties in sleep
 
 * top plate to gate
 xpass gate pass_gate top top sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ gate rise 0.5 to 0.7 V/ns at tt, lvt keeps 0.25 V/ns at ss
@@ -77,11 +83,4 @@ xcascode_up cascode_gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 
 xcascode_down cascode_gate cascode_gate cascode_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two diodes, 0.16 to 0.5 uA, also in sleep
 xcascode_down2 cascode_mid cascode_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcascode_decap cascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, keeps the gate kicks off the bias
-
-* p-well junctions to the deep n-well on vdd, est
-* the kit's pw2dn diode is left out because its near-zero series resistance stalls the ngspice time step
-xjunction_well well vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xjunction_bottom bottom vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xjunction_discharge discharge vdd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xjunction_start start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 .ends sampling_switch

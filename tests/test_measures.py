@@ -554,7 +554,8 @@ def test_stability_missing_gm_loop_fails(tmp_path):
 def test_stress_known_answer(tmp_path):
     run = simulate(tmp_path, "stress")
     expected = {"max_pair_v": 2.6, "gate_hold_v": 2.4, "gate_body_v": 2.5, "junction_fwd_v": 0.5,
-                "boost_v": 2.6, "first_boost_v": 2.4, "strobe_margin_ns": 1.05}
+                "boost_v": 2.6, "first_boost_v": 2.4, "rewake_boost_v": 2.2, "sleep_pair_v": 2.1,
+                "strobe_margin_ns": 1.05}
     for name, value in expected.items():
         assert run[name] == pytest.approx(value, abs=0.005), name
 
@@ -594,6 +595,15 @@ def test_stress_strobe_never_closing_fails(tmp_path):
     assert_failed(run, "strobe_margin_ns", "max_pair_v")
 
 
-def test_stress_missing_net_fails(tmp_path):
-    run = simulate(tmp_path, "stress", rename={"pair_mid": "middle"})
+@pytest.mark.parametrize("case", [({"gate_sleep": 2.5, "gate_late": 2.7}, 2.5),
+                                  ({"gate_sleep": 2.0, "gate_rewake": 2.3}, 2.0)], ids=["before_late", "before_rewake"])
+def test_stress_sleep_window(tmp_path, case):
+    params, expected = case
+    run = simulate(tmp_path, "stress", params=params)
+    assert run["sleep_pair_v"] == pytest.approx(expected, abs=0.005)
+
+
+@pytest.mark.parametrize("net", ["pair_mid", "start_stack"])
+def test_stress_missing_net_fails(tmp_path, net):
+    run = simulate(tmp_path, "stress", rename={net: "elsewhere"})
     assert_failed(run, "max_pair_v", "junction_fwd_v")
