@@ -14,7 +14,7 @@ vin src 0 {vcm}
 rin src inp 200
 xhold inp 0 hold_cap
 
-xbuf inp inn out pbias nbias bias_en vdd 0 buffer
+xbuf inp inn out gmctl gmctl pbias nbias bias_en vdd 0 buffer
 
 * loop probe between out and inn
 vprobe out inn dc 0 ac {1-sw}

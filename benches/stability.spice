@@ -13,7 +13,7 @@ xbias pbias nbias bias_en vdd 0 bias
 vin src 0 {vcm}
 rin src inp 200
 xhold inp 0 hold_cap
-xbuf inp inn out pbias nbias bias_en vdd 0 buffer
+xbuf inp inn out gmctl gmctl pbias nbias bias_en vdd 0 buffer
 vprobe out inn dc 0 ac {1-sw}
 iprobe 0 inn dc 0 ac {sw}
 imirror 0 xbuf.xinput.mirror dc 0 ac 0
@@ -23,21 +23,20 @@ vprev prev_src 0 {vcm}
 rprev prev_src vprev 1k
 xdac out dac strobe vprev vdd 0 dac_load
 
-* gm loop, stages instantiated apart with the probe between gmctl and the n-tail gate
+* gm loop, a second buffer with the probe between its gmctl and ntail
 vin2 src2 0 {vcm}
 rin2 src2 inp2 200
 xhold2 inp2 0 hold_cap
-xinput inp2 out2 gp2 gn2 cn2 gmctl2 ntail2 pbias nbias bias_en vdd 0 input_stage
-xoutput gp2 gn2 cn2 out2 pbias nbias bias_en vdd 0 output_stage
+xbuf2 inp2 out2 out2 gmctl2 ntail2 pbias nbias bias_en vdd 0 buffer
 vgprobe gmctl2 ntail2 dc 0 ac {1-swg}
 igprobe 0 ntail2 dc 0 ac {swg}
 vprev2 prev_src2 0 {vcm}
 rprev2 prev_src2 vprev2 1k
 xdac2 out2 dac2 strobe vprev2 vdd 0 dac_load
 
-* sense copies of the n tail (a tenth) and of ib (a tenth), bench instruments only
+* sense copies of the n tail (a tenth of xnt) and of ib (a tenth of xpt), bench instruments only
 vsn sn 0 0.4
-xsn sn ntail2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn sn ntail2 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.52 as=0.52 pd=4.38 ps=4.38
 vsp sp 0 0.9
 xsp sp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 

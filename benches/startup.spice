@@ -16,7 +16,7 @@ xbias pbias nbias bias_en vdd_bias 0 bias
 vin src 0 0.9
 rin src inp 200
 xhold inp 0 hold_cap
-xbuf inp out out pbias nbias bias_en vdd 0 buffer
+xbuf inp out out gmctl gmctl pbias nbias bias_en vdd 0 buffer
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ xswitch vin hold clk bias_en strobe well bottom discharge start_stack vdd vss sa
 xwells well bottom discharge start_stack vdd switch_wells
 xhold hold vss hold_cap
 xbias pbias nbias bias_en vdd vss bias
-xbuffer hold vout vout pbias nbias bias_en vdd vss buffer
+xbuffer hold vout vout gmctl gmctl pbias nbias bias_en vdd vss buffer
 
 * est wire
 xwire_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -64,7 +64,7 @@ xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.
 xpass_on pass_gate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pass_gate on the bottom plate in track
 
 * starter
-xstart_cas pass_gate cascode_gate start_stack start_stack sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows pass_gate down at the hold edge
+xstart_cas pass_gate cascode_gate start_stack start_stack sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w=2 keeps its well within 0.26 V of pass_gate at the hold edge at ff with high rc
 xstart_on start_stack start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate area, little kick when start falls
 
 * gate discharge
