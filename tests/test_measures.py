@@ -290,16 +290,36 @@ def test_offset_truncated_run_fails(tmp_path):
 
 # wake
 
-def wake_error_mv(ready_at, tau=184e-9, start=30e-9):
+def wake_error_mv(ready_at, tau=184e-9, start=30e-9, step=0.5):
     first = 100e-9 + 200e-9 * math.ceil((crossing(ready_at) - 100e-9) / 200e-9) + 98e-9
-    return 500 * (math.exp(-(first - start) / tau) - math.exp(-(first + 1e-6 - start) / tau))
+    return 1000 * step * (math.exp(-(first - start) / tau) - math.exp(-(first + 1e-6 - start) / tau))
+
+
+def wake_again_error_mv(ready_again, tau_again):
+    return wake_error_mv(ready_again, tau=tau_again, start=3.4e-6, step=1.2)
 
 
 @pytest.mark.parametrize("ready_at", [1.2e-6, 1.31e-6])
 def test_wake_known_answer(tmp_path, ready_at):
-    run = simulate(tmp_path, "wake", params={"ready_at": ready_at})
-    assert run["ready_ns"] == pytest.approx(1e9 * (ready_at - 30e-9), abs=0.01)
+    run = simulate(tmp_path, "wake", params={"ready_at": ready_at, "ready_again": 4.9e-6, "tau_again": "100n"})
+    assert run["ready_ns"] == pytest.approx(1e9 * (crossing(4.9e-6) - crossing(3.4e-6, edge=0.1e-9)), abs=0.01)
     assert run["ready_error_mv"] == pytest.approx(wake_error_mv(ready_at), abs=0.002)
+
+
+@pytest.mark.parametrize("case", [({"ready_at": 1.7e-6, "ready_again": 4.8e-6}, 1.7e-6 - 30e-9),
+                                  ({"ready_at": 1.2e-6, "ready_again": 5.2e-6}, 5.2e-6 - 3.4e-6)],
+                         ids=["cold", "again"])
+def test_wake_slower_wake_in_both_orders(tmp_path, case):
+    params, expected = case
+    run = simulate(tmp_path, "wake", params=params)
+    assert run["ready_ns"] == pytest.approx(1e9 * expected, abs=0.1)
+
+
+def test_wake_error_after_the_second_wake(tmp_path):
+    run = simulate(tmp_path, "wake", params={"ready_at": 1.8e-6, "ready_again": 3.6e-6, "tau_again": "300n"})
+    expected = wake_again_error_mv(3.6e-6, 300e-9)
+    assert expected > wake_error_mv(1.8e-6)
+    assert run["ready_error_mv"] == pytest.approx(expected, abs=0.002)
 
 
 def test_wake_late_ready_within_limit(tmp_path):
@@ -310,6 +330,11 @@ def test_wake_late_ready_within_limit(tmp_path):
 
 def test_wake_missing_ready_fails(tmp_path):
     run = simulate(tmp_path, "wake", params={"ready_at": "10u"})
+    assert_failed(run, "ready_ns", "ready_error_mv")
+
+
+def test_wake_missing_second_ready_fails(tmp_path):
+    run = simulate(tmp_path, "wake", params={"ready_again": "10u"})
     assert_failed(run, "ready_ns", "ready_error_mv")
 
 

@@ -1,9 +1,10 @@
-wake known recovery of the held output after enable
-.param vdd=1.8 ready_at=1.2u tau=184n
+wake known recovery of the held output after each enable
+.param vdd=1.8 ready_at=1.2u tau=184n ready_again=4.9u tau_again=100n
 
-ven en 0 pwl(0 0 30n 0 30.1n {vdd})
-vready ready 0 pwl(0 0 {ready_at} 0 {ready_at+100p} {vdd})
+ven en 0 pwl(0 0 30n 0 30.1n {vdd} 3.01u {vdd} 3.0101u 0 3.4u 0 3.4001u {vdd})
+vready ready 0 pwl(0 0 {ready_at} 0 {ready_at+100p} {vdd} 3.01u {vdd} 3.0101u 0 {ready_again} 0 {ready_again+100p} {vdd})
 
-bdac dac 0 v = time < 30n ? 1.0 : 1.5 - 0.5*exp(-(time - 30n)/tau)
+* the array settles towards 1.5 V after the first enable and towards 0.3 V after the second
+bdac dac 0 v = time < 30n ? 1.0 : time < 3.4u ? 1.5 - 0.5*exp(-(time - 30n)/tau) : 0.3 + 1.2*exp(-(time - 3.4u)/tau_again)
 rdac dac 0 1meg
 .end
