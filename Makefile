@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := hold_cap
 
-.PHONY: all function tables test bench venv layout
+.PHONY: all function tables test bench venv layout crossings
 
 all: function
 
@@ -35,6 +35,12 @@ function: build/sequencer.vvp
 
 bench: build/sequencer.vvp
 	signoff sim signoff/isahold.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges
+CROSSINGS := ss_1v89_0c,ff_1v71_85c,ss_1v71_85c,ss_rc_low,ff_rc_high
+crossings: build/sequencer.vvp
+	signoff sim signoff/crossings.toml startup gm stability stress settle psr hold_cap \
+	  --corner $(CROSSINGS) --out build/crossings -j 4
 
 tables: build/venv/ready
 	$(PYTHON) scripts/gmid.py
