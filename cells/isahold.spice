@@ -8,10 +8,11 @@
 * p-well junctions of the switch to its deep n-well on vdd, est
 * magic extracts no p-well to deep n-well diode, so these stay outside the drawn switch
 * the kit's pw2dn diode is left out because its near-zero series resistance stalls the time step
-xwell well vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xbottom bottom vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdischarge discharge vdd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xstart start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* each equals that diode at the drawn well's area and perimeter and 0.9 V reverse bias, at tt
+xwell well vdd sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+xbottom bottom vdd sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
+xdischarge discharge vdd sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+xstart start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 .ends switch_wells
 
 .subckt isahold_core vin vout clk bias_en strobe vdd vss

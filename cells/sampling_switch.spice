@@ -29,7 +29,7 @@ xcharge_on sleep gate_low vss vss vdd vdd charge_on sky130_fd_sc_hd__nand2_1
 xcharge_off charge_on vss vss vdd vdd charge_off sky130_fd_sc_hd__inv_1
 
 * switch and well selector, isolated well
-xsw vin gate hold well sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=1.31 pd=10.16 ps=0.58 $ 280 ohm at ss against 300, two fingers with hold on the shared middle diffusion
+xsw vin gate hold well sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.72 as=1.98 pd=25.24 ps=12.66 $ two fingers with hold on the shared middle diffusion, wide enough for 300 ohm at ss once drawn
 xpair_hold hold bottom well well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ well to hold on a rising step, small to keep hold diffusion low
 xpair_in pair_mid hold well well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, well to vin on a falling step
 xpair_in_on vin gate pair_mid well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, opens the pair in hold
@@ -41,11 +41,11 @@ xwell_off well release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * when release rises, xpedestal_cap returns a fixed 8 fC to hold and xpedestal its channel charge, which grows
 * with the held level, against the switch's charge and the well's fall
 xpedestal hold release hold vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2 of lvt channel cancels the 2.5 mV/V slope at tt
-xpedestal_cap hold release sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4.7 fF, the level-independent 3.7 mV at tt
+xpedestal_cap hold release sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ about 6.5 fF, the level-independent part at tt
 
 * boost capacitor
-xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xin vin gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the bottom plate at the gate rise rate
 xbottom_off bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the bottom plate while the top plate recharges
 
@@ -60,7 +60,7 @@ xcharge_clamp charge_supply charge_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 * top plate to gate
 xpass gate pass_gate top top sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ gate rise 0.5 to 0.7 V/ns at tt, lvt keeps 0.25 V/ns at ss
-xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt turns xpass off early in the hold edge
+xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ lvt turns xpass off early in the hold edge, w=1.26 so the bottom plate keeps up with the gate at ss once drawn
 xpass_on pass_gate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pass_gate on the bottom plate in track
 
 * starter
