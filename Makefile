@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := hold_cap sampling_switch
+DRAWN := hold_cap sampling_switch buffer
 
 .PHONY: all function tables test bench venv layout crossings
 

@@ -15,7 +15,7 @@ An NMOS mirror (nfet_01v8, W = 6, L = 2) closes the loop and gives nbias directl
 
 ## Start-up and power-down
 
-The start-up node su is pulled up by a long pfet_01v8 (W = 0.42, L = 8) and down by an NMOS on nbias. While nbias is low, su turns on xs3, which pulls pg down and starts the loop. Once the loop runs, su falls to about 0.1 V and xs1 draws 1.4 uA at tt.
+The start-up node su is pulled up by a long pfet_01v8 (W = 0.42, L = 8) and down by xs2, a copy of the mirror device xm3 at two thirds of its width (W = 4, L = 2). While nbias is low, su turns on xs3, which pulls pg down and starts the loop. Once the loop runs, xs2 can sink several microamps against the pull-up's 1 to 3 uA, so su falls to a few tens of mV at every corner and crossing and xs3 is off. A pull-down sized by its threshold instead (W = 1, L = 1) left su at 0.6 to 0.8 V at ss, 1.89 V and 0 C, where the start-up kept feeding pg and the bias rang with the buffer attached (Start-up left on at ss, 1.89 V and 0 C).
 
 In power-down pg and pbias are pulled to vdd, nbias and su to vss, and the start-up pull-up is off, so no path draws current.
 

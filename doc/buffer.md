@@ -1,23 +1,23 @@
 # Buffer
 
-The buffer is a unity-gain follower from the hold node (inp) to the DAC switch (out). A complementary rail-to-rail input stage feeds a folded-cascode summing stage, and a class-AB push-pull output stage drives the load. The Duque-Carrillo replica loop of "Design of a Reusable Rail-to-Rail Operational Amplifier", section 2, sets the N-pair tail so that gmP + gmN equals the reference gm of a replica P pair at the nominal tail current. The output stage is compensated by two Miller capacitors from out into the summing stage's cascode source nodes, as in section 1 of "A Compact Folded-cascode Operational Amplifier with Class-AB Output Stage". cells/buffer.spice ties the two stages together and is the level that the core includes.
+The buffer is a unity-gain follower from the hold node (inp) to the DAC switch (out). A complementary rail-to-rail input stage feeds a folded-cascode summing stage, and a class-AB push-pull output stage drives the load. The Duque-Carrillo replica loop of "Design of a Reusable Rail-to-Rail Operational Amplifier", section 2, sets the N-pair tail so that gmP + gmN equals the reference gm of a replica P pair at the nominal tail current. The output stage is compensated by Miller capacitors from out into the source node of the summing stage's NMOS cascode, the cascode compensation of section 1 of "A Compact Folded-cascode Operational Amplifier with Class-AB Output Stage" taken on the NMOS side only. cells/buffer.spice ties the two stages together and is the drawn block. The gm loop closes outside it, in the core, where gmctl is joined to ntail.
 
 ## Ports
 
 | subcircuit | ports |
 |---|---|
-| buffer | inp inn out pbias nbias bias_en vdd vss |
-| input_stage | inp inn gp gn cp cn gmctl ntail pbias nbias bias_en vdd vss |
-| output_stage | gp gn cp cn out pbias nbias bias_en vdd vss |
+| buffer | inp inn out gmctl ntail pbias nbias bias_en vdd vss |
+| input_stage | inp inn gp gn cn gmctl ntail pbias nbias bias_en vdd vss |
+| output_stage | gp gn cn out pbias nbias bias_en vdd vss |
 
 | port | function |
 |---|---|
 | inp | hold node, gate of the main pairs and of the monitor pair |
 | inn | feedback input, tied to out at the top level |
 | gp, gn | gates of the output PMOS and NMOS, the two ends of the summing stage's output branch |
-| cp, cn | source nodes of the output branch's PMOS and NMOS cascodes, where the Miller capacitors land |
+| cn | source node of the output branch's NMOS cascode, where the Miller capacitors land |
 | gmctl | output of the replica summing stage (the constant-gm control) |
-| ntail | gate of the N-pair and Tn tails, tied to gmctl in buffer.spice (the stability bench puts its loop probe between the two) |
+| ntail | gate of the N-pair and Tn tails, tied to gmctl in the core, so the stability bench can put its loop probe between the two on the drawn buffer |
 | pbias, nbias | gate lines from the bias cell, 5 uA per pfet_01v8_lvt W = 10, L = 1 unit and per nfet_01v8 W = 3, L = 2 unit |
 | bias_en | high for operation, while low turns every current off and leaves out floating |
 
@@ -25,17 +25,17 @@ The buffer is a unity-gain follower from the hold node (inp) to the DAC switch (
 
 The P pair (pfet_01v8_lvt, W = 32, L = 2, 64 um2 a device) runs at gm/ID 8 on a 50 uA tail, which gives about 200 uS a side. The N pair (nfet_01v8_lvt, W = 15, L = 2, 30 um2) runs at gm/ID 16 and carries about 11 uA a side once it provides all of gm,ref at the top of the range. The pairs' drains fold into a summing stage with 46 uA NMOS fold sources and a cascoded pfet_01v8 top mirror. The output branch carries the floating class-AB devices of the output stage between gp and gn. The left branch has none, and the top mirror's gate node is the left cascodes' common drain.
 
-The fold sources (nfet_01v8, W = 30, L = 5) sit on their own gate line nfold, a pbias unit into an nfet_01v8 diode of W = 3, L = 4. This runs them at gm/ID 7.7, where nbias would give 12, so their gm is about a third lower, and with 2.5 times the area their share of the offset is less than half. The top mirror (W = 32, L = 1.67) runs at gm/ID 10 at low common mode and 6.4 at the top, where it carries the fold current plus half the N tail. ncas comes from a diode of L = 6, which keeps the L = 5 fold sources in saturation at ss. Each cascode gate line (ncas, pcas) has 1 pF of cap_mim_m3_1 to its own rail, because the cascodes pass their gate noise to cp and cn and the Miller capacitors carry it to out. The offset sizing and the attempts behind it are in Buffer offset attempts.
+The fold sources (nfet_01v8, W = 30, L = 5) sit on their own gate line nfold, a pbias unit into an nfet_01v8 diode of W = 3, L = 4. This runs them at gm/ID 7.7, where nbias would give 12, so their gm is about a third lower, and with 2.5 times the area their share of the offset is less than half. The top mirror (W = 32, L = 1.67) runs at gm/ID 10 at low common mode and 6.4 at the top, where it carries the fold current plus half the N tail. ncas comes from a diode of L = 6, which keeps the L = 5 fold sources in saturation at ss. Each cascode gate line (ncas, pcas) has 1 pF of cap_mim_m3_1 to its own rail, because the cascodes pass their gate noise into the summing nodes and on to out. The offset sizing and the attempts behind it are in Buffer offset attempts.
 
 The replica loop has three pairs of at least 60 um2 a device. Tp,ref is a copy of the P pair on a copy of IB. Tp is a copy of the P pair on a copy of the P tail current that the monitor pair sees, and Tn (W = 30, L = 4) has twice the N pair's W and L on a copy of the N tail. Each replica is unbalanced by 100 mV, taken across a 20 kohm res_high_po at 5 uA, with the P replicas near 0.5 V and Tn near 1.15 V. A second folded-cascode summing stage adds the three differential currents, and its output gmctl drives the N tails. The loop is compensated with 0.45 pF on gmctl.
 
 The monitor pair is a quarter-scale copy of the P pair with its gates on inp and its drains joined. Its current is mirrored four times into the Tp tail. Below about 0.8 V the P pair alone carries IB and gmctl would fall to vss. A follower clamp (xcl3) holds gmctl near the gate voltage at which the N tail carries about 0.4% of IB.
 
-The main N tail (xnt) is 15.5 um wide against 20 um for the Tn tail (xtnt). This trims the excess of gmN over the replica's at the top of the range, which is about 10% with equal tails.
+The main N tail (xnt) is 18 um wide against 20 um for the Tn tail (xtnt). The N pair's signal enters the output branch at the PMOS cascode and reaches the Miller node through the class-AB control, so the same gm gives it a little less bandwidth than the P pair. 18 um sets the bandwidth at 1.6 V level with that at 0.2 V (Supply ripple through the PMOS-side Miller capacitor).
 
 ## Output stage
 
-The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.52 pF cap_mim_m3_1, with the capm plate on the cascode node. They were raised from 0.4 pF to recover the phase margin that the larger top mirror costs.
+The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.52 pF cap_mim_m3_1 from out to cn, with the capm plate on cn. The PMOS cascode's source cp sits one gate drop under pcas, which is decoupled to vdd, so cp follows vdd. A Miller capacitor on cp drew the supply ripple through the cascode into gp and left about a fifth of it at the held output at 10 MHz, so both capacitors go to cn.
 
 Because the fold sources are fixed, the output branch current rises from about 21 uA at low common mode to 46 uA once the P pair is off. The floating pair is sized for 30 uA a device, so the quiescent current falls from 176 uA at 0.2 V to 111 uA at 1.6 V.
 
@@ -47,7 +47,7 @@ Each cell has its own kit inverter for bias_en. In power-down the bias lines go 
 
 The gm bench closes the follower with a Tian loop probe between out and inn (a series voltage source and a shunt current source, two AC runs, loop gain T = 1/D - 1 with D = 2(i1 v2 - v1 i2) + v1 + i2, where v is v(out) and i is the probe current from out to inn). The hold node is driven from the common-mode source through 200 ohm into the hold capacitor, and the DAC switch is closed. The unity-gain bandwidth is taken at every 0.1 V from 0.2 to 1.6 V.
 
-The stability bench takes the buffer's phase margin in the same way with the DAC switch closed and open. The non-dominant pole is reported as the frequency at which the loop phase reaches -135 deg at 0.9 V, so it lumps the output pole, the fold nodes and the DAC switch into one figure. The mirror pole is the 3 dB corner of the mirror node's impedance, seen by an AC current injected at xbuf.xinput.mirror. The gm loop is measured on a second copy of the two stages whose gmctl and ntail are joined through a probe. Its margin is taken at the common modes where a one-tenth sense copy of the N tail carries more than 1% of a sense copy of IB. A point whose loop gain never reaches 0 dB has no crossover and is left out of the margin and of the printed range.
+The stability bench takes the buffer's phase margin in the same way with the DAC switch closed and open. The non-dominant pole is reported as the frequency at which the loop phase reaches -135 deg at 0.9 V, so it lumps the output pole, the fold nodes and the DAC switch into one figure. The mirror pole is the 3 dB corner of the mirror node's impedance, seen by an AC current injected at xbuf.xinput.mirror. The gm loop is measured on a second buffer whose gmctl and ntail ports are joined through a probe. Its margin is taken at the common modes where a one-tenth sense copy of the N tail carries more than 1% of a sense copy of IB. A point whose loop gain never reaches 0 dB has no crossover and is left out of the margin and of the printed range.
 
 ## Results
 

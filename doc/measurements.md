@@ -9,17 +9,17 @@ The measurement of every bench is the .control block of its deck in benches/. te
 | bench | known answer | worst picked in both orders | input that must fail |
 |---|---|---|---|
 | function | ready time, largest held error over the staircase | largest error at the first and at the last sample | late ready, no ready, no array node, run stopped at 2.35 us |
-| settle | last 0.5 mV crossing of an exponential recovery, also with an undershoot tail, and the history figure | slower edge falling and rising | array that never moves, no array node, run stopped at 550 ns |
-| psr | gain of a 10 MHz high pass at 10 MHz and its worst, ripple over eight phases at each level | largest ripple at 0.3 V and at 1.5 V | no array node, no output node, operating point failing at one phase |
+| settle | last 0.5 mV crossing of an exponential recovery, also with an undershoot tail, the history figure and the gap between the array and the output | slower edge falling and rising, larger gap after the low and after the high sample | array that never moves, no array node, no output node, run stopped at 550 ns |
+| psr | gain of a 10 MHz high pass at 10 MHz and its worst, twice the fitted first harmonic of a sine over eight phases at each level, its phase at three offsets, and the fit residual with a second harmonic added | largest ripple at 0.3 V and at 1.5 V | no array node, no output node, operating point failing at one phase |
 | offset | signed held error and pedestal at each level | | no hold node, no array node, run stopped at 450 ns |
-| wake | ready time and held error at the first hold after ready | | ready at 1.95 us, no ready, no array node |
+| wake | ready time and held error at the first hold after ready, for the cold wake and for the wake after a sleep | slower wake first and second, larger error after the second wake | ready at 1.95 us, no ready, no second ready, no array node |
 | sleep | average of leakage and clock current with a burst before the window | | no supply source, run stopped at 1.5 us |
 | power | average power with a burst before the window | | late ready, no ready, no supply source, run stopped at 2.2 us |
 | noise | kT/C of an RC at 85 C and the added capacitor kT/C | | no output node, no input source |
 | gm | bandwidth at 0.9, 0.2 and 1.6 V and the spread | spread largest at 0.2 V and at 1.6 V | no crossover at 0.2 V, no output node |
 | startup | settling after the ramp and after release, ramp settled early | ramp slower and release slower | bias left off after the ramp, no sense source |
 | stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop |
-| stress | largest pair voltage and junction forward bias, gate to hold, gate to body, boost, first boost after wake, signed strobe margin | largest pair and largest junction in the first and in the last entry of each list, strobe margin smaller at the high and at the low level | strobe that never closes, a switch net that is not there |
+| stress | largest pair voltage and junction forward bias, gate to hold, gate to body, boost, first boost after each wake, largest pair over the sleep entry, signed strobe margin | largest pair and largest junction in the first and in the last entry of each list, strobe margin smaller at the high and at the low level, a larger spike just outside the sleep window on either side | strobe that never closes, an inner switch net or a well port that is not there |
 
 The synthetic loops of gm and stability are ideal transconductors into R/C, so Tian's probe returns their exact loop gain. A gm-loop point whose gain stays below unity is left out by the deck, and a case checks that too.
 

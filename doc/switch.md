@@ -1,6 +1,6 @@
 # Sampling switch
 
-The sampling switch (cells/sampling_switch.spice) is a bootstrapped nfet_01v8 of W = 9 um, L = 0.15 um in an isolated p-well inside a deep n-well on vdd. A 1 pF boost capacitor of two cap_mim_m3_1 units is charged in hold by a threshold-drop charger to about 0.7 vdd and is placed between the input and the switch gate in track. The gate rises at 0.4 to 1.4 V/ns over the corners, so after a rising input step the switch turns on as a follower. The p-well follows the lower of vin and hold in track and is pulled to vss in hold once the gate is below about 0.5 V. The cascodes that protect the discharge and start devices have their gates on a bias below vdd, and a small lvt pfet and capacitor return the switch's charge to hold at the end of the hold edge. The hold capacitor (cells/hold_cap.spice) is four 0.5 pF units with the capm plate (c0) on hold.
+The sampling switch (cells/sampling_switch.spice) is a bootstrapped nfet_01v8 of W = 12 um, L = 0.15 um in two fingers, in an isolated p-well inside a deep n-well on vdd. A 1.25 pF boost capacitor of two cap_mim_m3_1 units is charged in hold by a threshold-drop charger to about 0.7 vdd and is placed between the input and the switch gate in track. The gate rises at 0.4 to 1.4 V/ns over the corners, so after a rising input step the switch turns on as a follower. The p-well follows the lower of vin and hold in track and is pulled to vss in hold once the gate is below about 0.5 V. The cascodes that protect the discharge and start devices have their gates on a bias below vdd, and a small lvt pfet and capacitor return the switch's charge to hold at the end of the hold edge. The hold capacitor (cells/hold_cap.spice) is four 0.5 pF units with the capm plate (c0) on hold.
 
 ## Ports
 
@@ -11,6 +11,7 @@ The sampling switch (cells/sampling_switch.spice) is a bootstrapped nfet_01v8 of
 | clk | in | high for track, the falling edge is the hold edge |
 | bias_en | in | high when the macro is enabled |
 | strobe | out | high once the sampling gate is off, low from the rising clk edge |
+| well, bottom, discharge, start_stack | analog | the four isolated p-wells, loaded at the level above by their junctions to the deep n-well |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 ## Nets
@@ -49,11 +50,24 @@ The rising release edge also returns charge to hold. xpedestal_cap (about 4.7 fF
 
 Several nodes are pulled 14 to 38 mV below vss for a fraction of a nanosecond: start_stack and pass_gate at wake, the gate, gate_sense and discharge at the start of track, and the bottom plate while it returns the gate current through xbottom_off. With vdd at 1.89 V, any gate held at vdd would then see more than 1.89 V to such a node. cascode_gate is held below vdd by xcascode_up (pfet, L = 8 um) and two diode-connected nfets (L = 8 um), which draw 0.16 to 0.5 uA in every mode, sleep included. xcascode_decap (about 0.2 pF to vdd) keeps the kicks through the cascode gates off the bias.
 
-The charger draws about 0.5 pC in each hold phase and cannot share that bias. Its drain and gate are fed from awake through xcharge_feed (pfet, about 2 kohm), and the two-diode bleeder xcharge_bleed holds charge_supply below vdd. The bleeder draws 1.3 to 4.8 uA while awake and nothing in sleep, because awake is then at vss. The feed slows the refill of the top plate, so the charger is 6 um wide.
+The charger draws about 0.5 pC in each hold phase and cannot share that bias. Its drain and gate are fed from charge_on through xcharge_feed (pfet, about 2 kohm), and the two-diode bleeder xcharge_bleed holds charge_supply below vdd. The bleeder draws 1.3 to 4.8 uA while awake and nothing in sleep, because charge_on is then at vss. The feed slows the refill of the top plate, so the charger is 6 um wide.
 
 ## Sleep and wake
 
-While bias_en is low, track is held low, the gate and the well sit at vss and strobe stays high. start stays asserted, so xpass connects top to the discharged gate and the boost capacitor is emptied. The charger's drain and gate follow awake to vss, so the charger is off and leaks top towards vss instead of towards vdd. After wake the charger refills top in the first hold phase. The charger current then comes through the awake inverter and xcharge_feed, which limit the rush that would otherwise lift bottom through the 1 pF capacitor.
+While bias_en is low, track is held low, the gate and the well sit at vss and strobe stays high. start stays asserted, so xpass connects top to the discharged gate and the boost capacitor is emptied. The charger's drain and gate are held at vss by xcharge_clamp, so the charger is off and leaks top towards vss instead of towards vdd. After wake the charger refills top in the first hold phase. The charger current then comes through the nand output (charge_on) and xcharge_feed, which limit the rush that would otherwise lift bottom through the 1.25 pF capacitor.
+
+Sleep acts on the switch only through the gate-low interlock, as a hold edge does. start and the bottom-plate clamp take sleep together with gate_low (two o21a cells), and charge_on is a nand of sleep and gate_low. A sleep that begins in the middle of a track phase therefore first discharges the gate, then clamps the bottom plate, and only then lets charge_supply fall.
+
+## Wells
+
+The four isolated p-wells share one deep n-well on vdd. Magic's sky130 rules extract no p-well to deep n-well diode, so the extracted switch carries no junction for them. Each well is therefore a port, and the level above (switch_wells in cells/isahold.spice) loads it with a cap_mim_m3_1 sized to the kit's pw2dn diode at the drawn well's area and perimeter and 0.9 V of reverse bias. The switch_wells bench compares each estimate with that diode at every corner (row switch_well_estimates, at most 20%). The estimates carry the junctions' charge but no forward current, so a forward-biased well shows only in the stress bench's junction_fwd_v. The kit's diode itself is not used in the transient benches, because its near-zero series resistance stalls the time step (Kit well diode stalls the transient).
+
+| well | drawn area (um2) | perimeter (um) | pw2dn at 0.9 V reverse, tt (fF) |
+|---|---|---|---|
+| well | 145.8 | 51.1 | 55.9 |
+| bottom | 81.1 | 36.2 | 33.4 |
+| discharge | 21.4 | 18.6 | 11.5 |
+| start_stack | 11.1 | 13.8 | 7.2 |
 
 ## Review cases
 
@@ -61,10 +75,14 @@ While bias_en is low, track is held low, the gate and the well sit at vss and st
 |---|---|---|
 | the DAC switch closes while the sampling switch still conducts, so the previous DAC sample kicks hold through the buffer input | strobe rises only after gate_sense shows the gate below about 0.5 V | strobe_margin_ns above 0 at every corner |
 | the well pair turns off while vin and hold fall together, so the well is stranded above both | xweak keeps the well on vin while the gate is boosted | junction_fwd_v over the falling 2.5 MHz tone |
-| a threshold-drop charger leaks the boost capacitor to vdd in sleep, so the first boost after wake reaches vin + vdd | the capacitor is emptied through xpass while bias_en is low and the charger leaks towards vss, then top is refilled in the first hold phase | first_boost_v no higher than boost_v, starting from top at vdd |
+| a threshold-drop charger leaks the boost capacitor to vdd in sleep, so the first boost after wake reaches vin + vdd | the capacitor is emptied through xpass while bias_en is low and the charger leaks towards vss, then top is refilled in the first hold phase | first_boost_v no higher than boost_v after a wake from the sleep state |
 | at ff a cascode with its gate on vdd sees more than 1.89 V to a node kicked below vss | cascode gates on cascode_gate, charger on charge_supply | max_pair_v at ff |
 | the release edge slams the gate and bottom plate to vss faster than start_stack can follow, forward-biasing the starter cascode's well | weak xdis_low, strong clamps one delay later | junction_fwd_v at ff |
 | the pedestal exceeds its 3 mV budget and grows with the level | charge return from xpedestal and xpedestal_cap | pedestal_0p3_mv, pedestal_0p9_mv and pedestal_1p5_mv of the offset bench |
+| sleep entered during track pulls the bottom plate to vss under a boosted gate, and drops charge_supply under the bottom-plate well | sleep acts only through gate_low, charge_on waits for gate_low, xcharge_clamp holds charge_supply in sleep | sleep_pair_v and junction_fwd_v over a 2 ns en runt mid-track at 1.6 V through the sequencer |
+| fast transistors with high resistors and capacitors leave the starter cascode's well 0.32 V above pass_gate at the first hold edge after wake | xstart_cas 2 um | junction_fwd_v at ff_rc_high (crossings) |
+| once drawn, the bottom plate lags the gate at the hold edge at ss | xpass_off 1.26 um | junction_fwd_v on the extracted switch |
+| once drawn, the wiring takes boost from the gate and the on-resistance reaches 365 ohm at ss | switch 12 um, boost units 17.5 um square, pedestal capacitor 1.7 um square | switch_on_resistance on the extracted switch |
 
 ## Results
 
