@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 xen en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xbias pbias nbias bias_en vdd 0 bias
+xbias pbias nbias nbias bias_en vdd 0 bias
 
 * hold node
 vin src 0 {vcm}

@@ -2,12 +2,16 @@
 .include $ROOT/cells/buffer.spice
 .include $ROOT/benches/dac_load.spice
 
-.param vcm=0.9 sw=0 swg=0 strobe_level=1
+.param vcm=0.9 sw=0 swg=0 strobe_level=1 bv=0 bi=0
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 xen en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xbias pbias nbias bias_en vdd 0 bias
+xbias pbias nbias nbias_loop bias_en vdd 0 bias
+
+* bias loop, probe between nbias and the gate of the mirror that closes the beta multiplier
+vbprobe nbias nbias_loop dc 0 ac {bv}
+ibprobe 0 nbias_loop dc 0 ac {bi}
 
 * buffer loop, probe between out and inn
 vin src 0 {vcm}
@@ -42,7 +46,7 @@ xsp sp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 
 
 .control
 set num_threads=1
-save out inn gmctl2 ntail2 xbuf.xinput.mirror
+save out inn gmctl2 ntail2 xbuf.xinput.mirror nbias vbprobe#branch
 let points = 15
 let pm_buffer = 0*vector(2*points)
 let pm_gm = 0*vector(points) + 1000
@@ -165,6 +169,32 @@ while k lt points
   let k = k + 1
 end
 
+* bias loop at 0.9 V, a positive feedback loop whose gain must stay below unity at every frequency
+setplot const
+alterparam vcm = 0.9
+alterparam swg = 0
+alterparam bv = 1
+reset
+alter @vprobe[acmag] = 0
+alter @vgprobe[acmag] = 0
+ac dec 40 1e2 2e9
+set plot_v = $curplot
+alterparam bv = 0
+alterparam bi = 1
+reset
+alter @vprobe[acmag] = 0
+alter @vgprobe[acmag] = 0
+ac dec 40 1e2 2e9
+let v1 = {$plot_v}.v(nbias)
+let i1 = -{$plot_v}.i(vbprobe)
+let v2 = v(nbias)
+let i2 = -i(vbprobe)
+let tb = 1/(2*(i1*v2 - v1*i2) + v1 + i2) - 1
+let bias_margin = -vecmax(vdb(tb))
+let bias_dc = real(tb[0])
+set bias_margin_val = "$&bias_margin"
+set bias_dc_val = "$&bias_dc"
+
 setplot const
 let buffer_pm = vecmin(pm_buffer)
 let pm_closed = vecmin(pm_buffer[0,14])
@@ -185,6 +215,8 @@ echo "nondominant_pole_mhz = $&nd_mhz"
 echo "nondominant_pole_ratio = $&nd_ratio"
 echo "mirror_pole_mhz = $&mirror_mhz"
 echo "mirror_pole_ratio = $&mirror_ratio"
+echo "bias_loop_margin_db = $bias_margin_val"
+echo "bias_loop_dc_gain = $bias_dc_val"
 if cm_hi gt 0
   echo "gm_loop_pm_deg = $&gm_pm"
   echo "gm_loop_cm_lo_v = $&cm_lo"

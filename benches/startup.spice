@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vsense vdd vdd_bias 0
 ven en_src 0 pwl(0 0 {ramp} {vdd} 5u {vdd} {5u+100p} 0 {release} 0 {release+100p} {vdd})
 xen en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xbias pbias nbias bias_en vdd_bias 0 bias
+xbias pbias nbias nbias bias_en vdd_bias 0 bias
 
 * buffer as the bias load, tracking 0.9 V
 vin src 0 0.9

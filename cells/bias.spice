@@ -1,4 +1,6 @@
-.subckt bias pbias nbias bias_en vdd vss
+* nloop is the gate of the mirror xm4 that closes the beta multiplier's loop; the level above joins it
+* to nbias, so the stability bench can break the loop there
+.subckt bias pbias nbias nloop bias_en vdd vss
 xinv bias_en vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
 
 * beta multiplier, 9.5 uA a branch at tt, k=4, about 15 kohm of res_high_po
@@ -7,7 +9,7 @@ xm1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=2 ad=3.71 as=3.71 pd=26.2
 xm2 nbias pg rs rs sky130_fd_pr__pfet_01v8_lvt w=51.2 l=2 ad=14.85 as=14.85 pd=103 ps=103
 xr vdd rs vss sky130_fd_pr__res_high_po w=1 l=46
 xm3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xm4 pg nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm4 pg nloop vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * pbias diode, 5 uA per w=10 l=1 in the cells (gm/id 12)
 xm5 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6

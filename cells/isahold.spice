@@ -19,7 +19,7 @@ xstart start_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 xswitch vin hold clk bias_en strobe well bottom discharge start_stack vdd vss sampling_switch
 xwells well bottom discharge start_stack vdd switch_wells
 xhold hold vss hold_cap
-xbias pbias nbias bias_en vdd vss bias
+xbias pbias nbias nbias bias_en vdd vss bias
 xbuffer hold vout vout gmctl gmctl pbias nbias bias_en vdd vss buffer
 
 * est wire

@@ -559,6 +559,24 @@ def test_stability_gm_loop_below_unity_left_out(tmp_path):
     assert min(margins) == 1.0
 
 
+def bias_loop_margin(gain, q):
+    """Margin in dB of a positive feedback loop -gain / (1 + s/(q w0) + (s/w0)^2) below unity."""
+    peak = 1 if q <= 1 / math.sqrt(2) else q / math.sqrt(1 - 1 / (4 * q * q))
+    return -20 * math.log10(gain * peak)
+
+
+@pytest.mark.parametrize("gain, q", [(0.5, 0.3), (0.25, 0.3), (0.25, 2)], ids=["half", "quarter", "peaking"])
+def test_stability_bias_loop(tmp_path, gain, q):
+    run = simulate(tmp_path, "stability", params={"bias_gain": gain, "bias_q": q})
+    assert run["bias_loop_margin_db"] == pytest.approx(bias_loop_margin(gain, q), abs=0.05)
+    assert run["bias_loop_dc_gain"] == pytest.approx(-gain, rel=1e-3)
+
+
+def test_stability_missing_bias_loop_fails(tmp_path):
+    run = simulate(tmp_path, "stability", rename={"nbias": "nref"})
+    assert_failed(run, "bias_loop_margin_db", "bias_loop_dc_gain")
+
+
 def test_stability_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "stability", rename={"out": "output"})
     assert_failed(run, "buffer_pm_deg", "buffer_pm_closed_deg", "buffer_pm_open_deg")

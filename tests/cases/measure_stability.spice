@@ -1,7 +1,8 @@
 stability known two-pole loops against common mode
-.param vcm=0.9 sw=0 swg=0 strobe_level=1
+.param vcm=0.9 sw=0 swg=0 strobe_level=1 bv=0 bi=0
 .param low=-0.4 high=0 open=1.2 slope=0.5 gain_mid=10
 .param buffer_p2=120meg gm_p2=20meg mirror_pole=200meg flat_at=-1
+.param bias_gain=0.5 bias_pole=5meg bias_q=0.3
 
 * buffer loop, 60 dB with its first pole at 40 kHz and a second pole
 * that moves with common mode and with the dac switch
@@ -40,4 +41,15 @@ rg2 gmctl2 0 1k
 cg2 gmctl2 0 {1/(6.28318530718*1k*flat*gm_p2)}
 vgprobe gmctl2 ntail2 dc 0 ac {1-swg}
 igprobe 0 ntail2 dc 0 ac {swg}
+
+* bias loop, positive feedback: two inverting stages of a second-order low pass
+* whose dc gain is bias_gain and whose peak rises above it as bias_q passes 0.707
+gb1 z 0 nbias_loop 0 1m
+rb1 z 0 1k
+lb1 z zl {1k*bias_q/(6.28318530718*bias_pole)}
+cb1 zl 0 {1/(6.28318530718*bias_pole*1k*bias_q)}
+gb2 0 nbias zl 0 {-bias_gain*1m}
+rb2 nbias 0 1k
+vbprobe nbias nbias_loop dc 0 ac {bv}
+ibprobe 0 nbias_loop dc 0 ac {bi}
 .end
