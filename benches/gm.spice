@@ -1,6 +1,7 @@
 * buffer unity-gain bandwidth against common mode, tian loop probe
 .include $ROOT/cells/buffer.spice
 .include $ROOT/benches/dac_load.spice
+.include $ROOT/cells/bias.spice
 
 .param vcm=0.9 sw=0
 
