@@ -40,7 +40,7 @@ bench: build/sequencer.vvp
 CROSSINGS := ss_1v89_0c,ff_1v71_85c,ss_1v71_85c,ss_rc_low,ff_rc_high
 crossings: build/sequencer.vvp
 	signoff sim signoff/crossings.toml startup gm stability stress settle psr hold_cap \
-	  --corner $(CROSSINGS) --out build/crossings -j 4
+	  --corner $(CROSSINGS) --out build/crossings -j 6
 
 tables: build/venv/ready
 	$(PYTHON) scripts/gmid.py

@@ -3,7 +3,7 @@ Design review
 
 The plan of the macro was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each fault below comes with the case that shows it, the fix that went into the plan and the bench or run that covers it now. The cases R1 to R12 came from the first reading. S1 to S4 came from a second reading of the plan. S1 to S3 were each shown with a short scratch simulation of the plan before the fix went into the circuit, and S4 by the psr bench itself.
 
-Figures are schematic simulations. Corner figures are given as tt / ss / ff and come from one whole ``signoff run signoff/isahold.toml``. A run named "scratch" is a one-off deck at one corner that is not part of the project's benches.
+In the first and second readings, figures are schematic simulations of the first build, from one whole ``signoff run signoff/isahold.toml`` made at the time. The third reading gives the figures of the present build, where the sampling switch, the hold capacitor and the buffer are drawn and simulated extracted, and the bias is simulated from its schematic. Corner figures are given as tt / ss / ff. A run named "scratch" is a one-off deck at one corner that is not part of the project's benches.
 
 First reading
 -------------
@@ -110,6 +110,66 @@ Second reading
      - moderate
      - The psr bench steps the ripple phase in eight 45 deg steps at 0.3, 0.9 and 1.5 V and reports the largest peak-to-peak change of the held value over phase. Eight steps can read up to 8% low against the true worst phase.
      - psr bench, ``psr.held_ripple_mvpp`` 7.3 / 9.4 / 6.0 mVpp against 10 mVpp. In the same runs the held value at any one phase is constant from sample to sample.
+
+Third reading
+-------------
+
+The first build was read as netlists and simulated at the crossings of the ranges and with a near-Nyquist tone. B1 to B9 are its faults. Figures marked "whole run" come from one whole ``signoff run signoff/isahold.toml`` on the drawn core (switch, hold capacitor and buffer extracted, bias schematic). Figures marked "crossings" come from one ``make crossings`` run on the same netlists, and doc/crossings.md holds all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, figure, status
+   * - B1
+     - Sleep entering during track at ff and vin = 1.6 V pulled the bottom plate from 1.60 to 0.14 V in 0.2 ns while the boosted gate was still at 1.96 V: 2.02 V across a pair and a junction forward-biased by 0.75 V.
+     - serious
+     - Sleep reaches the switch only through the gate-low interlock, as a hold edge does: start and the bottom clamp are o21a cells of (track or sleep) and gate_low and of (gate_low_late or sleep) and gate_low, and the charger's feed is a nand of sleep and gate_low (Sleep entered during track).
+     - stress bench, with en rising through the sequencer and a 2 ns en runt that takes the macro to sleep mid-track at 1.6 V. Whole run: ``stress.sleep_pair_v`` 1.71 / 1.66 / 1.76 V, ``switch_stress`` 1.77 / 1.69 / 1.84 V against 1.89 V, ``switch_junction`` 0.210 / 0.268 / 0.215 V against 0.3 V. Crossings: ``stress.sleep_pair_v`` at most 1.81 V, largest pair at most 1.859 V, junction at most 0.263 V. Met.
+   * - B2
+     - At ss, 1.89 V and 0 C the bias current rang between 28.6 and 34.8 uA at about 20 MHz with the buffer attached, and start-up, settling, the DAC history and the held value at ready all missed. The bias current rose by 40% from 1.71 to 1.89 V at ss.
+     - serious
+     - The start-up pull-down was sized by its threshold and could not sink the pull-up at 1.89 V and 0 C, so the start-up stayed on and fed pg. It is now a copy of the mirror device at two thirds of its width, so su falls to tens of mV once the loop runs (Start-up left on at ss, 1.89 V and 0 C). The bias current at ss moves from 21.97 uA at 1.71 V to 23.29 uA at 1.89 V.
+     - Each loop's margin, printed by the stability bench with the bias lines loaded by two buffers: the buffer loop and the gm loop through Tian probes as before, and the beta multiplier through a probe between nbias and the gate of its mirror xm4 (the bias cell's nloop port, joined to nbias at the level above). The beta multiplier is a positive feedback loop, so its margin is how far its gain stays below unity at every frequency. The class-AB control closes no loop beyond each floating device's own source node, so it has nothing to probe; it sits inside the buffer loop's probe. Whole run, at 1.71 and 1.89 V and at 0 and 85 C at every corner (project rows ``settling_supply``, ``buffer_stability_supply``, ``gm_loop_stability_supply``, ``bias_loop_margin`` and ``bias_startup_supply``): settling at most 65.8 ns against 80 ns, buffer margin at least 72.9 deg, gm-loop margin at least 53.7 deg, bias loop gain at least 4.9 dB below unity (loop gain -0.53 to -0.57 at dc, its largest), start-up at most 364 ns against 1000 ns. Crossings, ss at 1.89 V and 0 C: start-up 325 ns, settling 40.4 ns, bias loop gain 5.5 dB below unity. Met.
+   * - B3
+     - The psr figure was the spread of eight held values 45 deg apart, up to 8% low; 9.78 mVpp fitted at ss against 9.44 printed, and 10.44 mVpp at ff with high resistors and capacitors. The clock buffer sat on a clean supply.
+     - serious
+     - The figure is twice the fitted first harmonic over the eight phases, with the fit's residual and phase printed; the clock and enable buffers sit on the rippled supply. Both Miller capacitors now go to the NMOS cascode's source, because the PMOS-side one fed vdd into gp (Supply ripple through the PMOS-side Miller capacitor).
+     - psr bench; the fit is tested on known sinusoids of 1, 2 and 3 mVpp at the three levels in both orders, at three phases, and with a second harmonic that must stay in the residual. Whole run: ``psr.held_ripple_mvpp`` 2.93 / 3.37 / 3.60 mVpp against 10 mVpp, fit residual at most 0.04 mV. Crossings: at most 5.77 mVpp (ff, 1.71 V, 85 C), and 2.88 mVpp at ff with high resistors and capacitors (project row ``supply_rejection_rc_high``). Met.
+   * - B4
+     - The DAC load's gate (nfet_01v8 2/0.15, pfet_01v8 4/0.15) was nearly off at mid-scale at ss, leaving 0.9 V samples 9.5 and 23.3 mV short on the array.
+     - serious
+     - The DAC switch is an lvt transmission gate (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35), as a converter designer would draw it for a 1 pF array (DAC input switch stalls at mid-scale at ss).
+     - settle bench, project row ``dac_array_gap``: 0.007 / 0.028 / 0.002 mV against 0.5 mV in the whole run; at most 0.020 mV in the crossings. ``function`` 1.45 / 3.22 / 2.12 mV against 15 mV. Met.
+   * - B5
+     - Estimated loads sat inside the cells that LVS compares, and a MIM stood in for the p-well junctions.
+     - serious
+     - The switch's four p-wells are ports, loaded at the level above by switch_wells, capacitors sized to the kit's pw2dn diode at each drawn well's area and perimeter; the kit's diode itself stalls the transient (Kit well diode stalls the transient). The buffer's three wire loads were removed once it was drawn. The wire on hold stays in isahold_core, the level that is not drawn.
+     - LVS matched for hold_cap, sampling_switch and buffer in ``signoff run`` of their own configurations. Project row ``switch_well_estimates``: 0.3 / 3.4 / 6.4% against 20% in the whole run. The switch's description says what the extraction omits. Met.
+   * - B6
+     - The stress bench started from a boost capacitor at vdd, a state that the sleep discharge prevents, and its pair list held a pair of no device and missed the starter cascode's drain to source.
+     - moderate
+     - The bench starts from the operating point in sleep, wakes through the sequencer, and takes its pairs from a table of the 13 devices' terminals; the starter cascode went from 1 to 2 um once the new start showed 0.319 V of junction bias at ff with high resistors and capacitors.
+     - stress bench. Whole run: ``switch_stress`` 1.77 / 1.69 / 1.84 V, ``stress.first_boost_v`` 2.59 / 2.51 / 2.67 V. Crossings: junction 0.235 V and largest pair 1.843 V at ff with high resistors and capacitors (1.885 V on the schematic) (project rows ``switch_junction_rc_high`` and ``switch_stress_rc_high``). Met.
+   * - B7
+     - ``make test`` failed on a fresh machine for want of pytest.
+     - moderate
+     - ``make test`` builds build/venv from requirements.txt, and .ci/run calls it after installing the system tools.
+     - .ci/run on a clean clone with an empty HOME. Met.
+   * - B8
+     - A near-Nyquist full-scale tone gives about 50.6 dB SFDR on transistors at tt, h2 dominant.
+     - moderate
+     - The behavioural model carries the switch's resistance and the hold node's capacitance against signal, and is set beside a short transistor tone run.
+     - Open: the model and its SFDR row belong to the next stage of the work, and signoff/pending lists the model.
+   * - B9
+     - The N-tail sense of the stability bench was 2/15.5 of the tail; the gm-loop copy lacked the buffer's wire loads; the wake bench woke once, cold, at one level.
+     - minor
+     - The sense copy is a tenth of the N tail (1.8 of 18 um). The gm loop is probed on a second instance of the buffer cell itself, now the extracted layout, with its gmctl and ntail ports joined through the probe. The wake bench wakes cold into 0.9 V samples, sleeps, and wakes again after an active burst into samples at 0.3 V.
+     - stability and wake benches. Whole run: ``wake`` 1570.6 ns at worst against 2000 ns, held error at ready 0.001 / 0.004 / 0.005 mV against 0.5 mV, the worse of the two wakes. Met.
 
 Open
 ----
