@@ -51,34 +51,35 @@ The stability bench takes the buffer's phase margin in the same way with the DAC
 
 ## Results
 
-Schematic. The bench figures come from one whole `signoff run signoff/isahold.toml`. The systematic offset comes from an operating point of the buffer and bias alone with the input driven directly.
+Extracted buffer (capacitance only), with the switch and hold capacitor extracted and the bias from its schematic. The figures come from one whole `signoff run signoff/isahold.toml`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain bandwidth at 0.9 V (MHz) | 26.4 | 20.7 | 32.7 |
-| ugb spread, 0.2 to 1.6 V (%) | 3.6 | 7.4 | 9.1 |
-| buffer phase margin, worst (deg) | 68.0 | 71.2 | 63.0 |
-| phase margin, DAC switch open (deg) | 68.4 | 71.2 | 63.9 |
-| non-dominant pole (MHz, times ugb) | 64, 2.4 | 53, 2.6 | 70, 2.1 |
-| mirror pole (MHz, times ugb) | 246, 9.3 | 331, 15.9 | 246, 7.5 |
-| gm loop phase margin (deg) | 53.5 | 57.3 | 51.5 |
+| unity-gain bandwidth at 0.9 V (MHz) | 27.4 | 21.5 | 35.6 |
+| ugb spread, 0.2 to 1.6 V (%) | 3.3 | 5.8 | 11.8 |
+| buffer phase margin, worst (deg) | 78.3 | 80.6 | 73.3 |
+| phase margin, DAC switch open (deg) | 79.0 | 81.7 | 73.9 |
+| non-dominant pole (MHz, times ugb) | 97, 3.5 | 104, 4.8 | 93, 2.6 |
+| mirror pole (MHz, times ugb) | 267, 9.7 | 310, 14.4 | 265, 7.4 |
+| gm loop phase margin (deg) | 56.3 | 59.3 | 54.3 |
 | gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
-| settling, hold edge to 0.5 mV (ns) | 54.7 | 58.1 | 22.0 |
-| held ripple for 50 mVpp at 10 MHz (mVpp) | 7.3 | 9.4 | 6.0 |
-| systematic offset at 0.3, 0.9, 1.5 V, buffer alone (mV) | 0.2, 0.2, 1.5 | 0.3, 0.5, 1.8 | 0.7, 0.5, 1.9 |
+| settling, hold edge to 0.5 mV (ns) | 58.8 | 42.7 | 35.4 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 2.93 | 3.37 | 3.60 |
+| held noise, .noise estimate with kT/C (uV rms) | 264 | 187 | 351 |
 
-The whole macro draws 0.90 mW at tt on the power bench. With the sampling switch before its pedestal return, the offset bench over its 30 fixed seeds at tt (signoff sim) gave a sigma of 2.11, 2.10 and 3.01 mV at 0.3, 0.9 and 1.5 V. The same 30 seeds on the gm bench give a ugb spread from 2.1 to 9.2%. The noise bench estimates 240 uV held at tt, of which 227 uV is the buffer and the sampling network, and the fold sources (about 160 uV) and the top mirror (about 90 uV) are the largest terms.
+Over 1.71 and 1.89 V and 0 and 85 C at every corner the buffer's margin stays at or above 72.9 deg, the gm loop's at or above 53.7 deg, and settling at or below 65.8 ns (project rows with `at`). In the same whole run the 30 mismatch seeds at tt give an offset sigma of 2.13, 2.23 and 3.11 mV at 0.3, 0.9 and 1.5 V (mean plus three sigma 6.6, 7.2 and 9.4 mV against 15 mV), and a ugb spread from 2.1 to 9.1% (limit 15%). The macro draws 0.87 mW at tt on the power bench.
 
-In a scratch run at the fast corner with the supply at 1.71 V (85 C) the ugb spread is 10.5%, because the bandwidth at 1.6 V in drops to 27.9 MHz against 31.1 MHz at 0.9 V. The phase margin is 62.7 deg and the gm loop margin 52.1 deg.
+The class-AB control has no loop of its own to probe. Each floating device is a common-gate stage whose gate sits on a fixed stack voltage, so its only feedback is at its own source node, one node and one pole; its action is inside the buffer loop that the probe between out and inn measures.
 
-The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and falling at tt) were not repeated after the Miller capacitors grew from 0.4 to 0.52 pF, so the part of the slew set by the tail current and Cc is now about a quarter lower.
+Before the buffer was drawn, its schematic carried estimated wire loads on out, gp and gn; these were removed, and the extracted netlist carries the drawn wiring (1806 fF in all). The layout is described in Layout of the core.
+
+The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and falling at tt) were not repeated after the Miller capacitors grew from 0.4 to 0.52 pF, so the part of the slew set by the tail current and Cc is now about a quarter lower. The systematic offset of the buffer alone was last taken on the first build's schematic (0.2 to 1.9 mV) and was not repeated.
 
 ## Open items
 
-- The offset sigma at 1.5 V (3.0 mV) sits at the 3 mV budget, and the top mirror still gives 2.7 mV of it. offset_1p5 misses (15.6 mV) by the pedestal mean of -7.3 mV.
-- The held ripple at ss (9.4 mVpp) is close to the 10 mVpp limit. It grows as the Miller capacitors grow, so any further phase margin must come from elsewhere.
-- The non-dominant pole by the -135 deg measure is 2.1 to 2.6 times the unity-gain frequency, below the 3 fu target.
-- A rising step that carries the input from the P-pair range into the N-pair range slews at the full rate only up to about 1.1 V. The rest waits for gmctl to climb from the clamp.
-- The unity-gain bandwidth at tt is 26.4 MHz against 40 MHz in the budget.
-- The held noise estimate (240 uV) is above the 200 uV stretch row. The fold sources dominate, and they have no headroom left for a lower gm/ID at ss.
+- The offset sigma at 1.5 V (3.1 mV) sits at the 3 mV budget, and the top mirror still gives most of it.
+- The ugb spread at ff (11.8%) is wider on the extracted buffer than on the schematic (9.5%): the bandwidth at 0.2 V is 31.4 MHz against 35.6 MHz at 0.9 V. It meets the 20% row with room.
+- The non-dominant pole by the -135 deg measure is 2.6 times the unity-gain frequency at ff, below the 3 fu target, and 3.5 and 4.8 times at tt and ss.
+- The unity-gain bandwidth at tt is 27.4 MHz against 40 MHz in the budget.
+- The held noise estimate (264 uV at tt, 351 uV at ff) is above the 200 uV stretch row. The fold sources dominate, and they have no headroom left for a lower gm/ID at ss.
 - The output stage draws up to 185 uA at tt against its 150 uA budget.

@@ -86,48 +86,49 @@ The four isolated p-wells share one deep n-well on vdd. Magic's sky130 rules ext
 
 ## Results
 
-The stress bench (benches/stress.spice) runs the switch with hold_cap, 0.3 pF for the estimated buffer input and a kit inv_2 on strobe. The input passes 200 ohm with 100 ps edges, and clk and bias_en pass kit buf_2 cells. The run starts in sleep with the boost capacitor at vdd (set by .ic), wakes at 400 ns into three samples at 1.6 V, alternates 0.2 and 1.6 V with the steps in mid-hold, and ends with a 2.5 MHz full-scale tone that falls from 1.4 to 0.4 V within one track phase. It takes 45 s of CPU time.
+Every figure in this section is from the drawn switch and hold capacitor, extracted (capacitance only), with the wells on switch_wells, unless a table says otherwise.
 
-max_pair_v covers every terminal pair of every device with a terminal on gate, top or pass_gate, and the boost capacitor. The gate terminal of the three cascodes is cascode_gate and that of the charger is charge_supply, the nets those devices are on. junction_fwd_v covers the n+ diffusions of those devices against their wells, the p+ diffusions against the n-well on top, the wells against the deep n-well and the substrate diffusions of xwell_off, xbottom_off, xdis and xstart_on. strobe_margin_ns is the time from the gate crossing hold + 0.3 V to strobe crossing vdd/2, the smaller of a 1.6 V and a 0.2 V sample.
+The stress bench (benches/stress.spice) runs the switch with hold_cap, 0.3 pF for the estimated buffer input and a kit inv_2 on strobe. The input passes 200 ohm with 100 ps edges, and clk passes a kit buf_2. bias_en comes from the sequencer in d_cosim, driven by en. The run starts from the operating point in sleep, with the boost capacitor emptied, wakes into samples at 1.6 V, alternates 0.2 and 1.6 V with the steps in mid-hold, passes a 2.5 MHz full-scale tone that falls from 1.4 to 0.4 V within one track phase, and at 2250 ns takes a 2 ns en runt that sends the macro to sleep in the middle of a track phase at 1.6 V and wakes it again. It runs for 2.8 us.
 
-The table below is from one whole `signoff run signoff/isahold.toml`.
+max_pair_v covers every terminal pair of the 13 devices with a terminal on gate, top or pass_gate, and of the boost capacitor, taken from a table of each device's terminals in the deck. The gate terminal of the three cascodes is cascode_gate and that of the charger is charge_supply, the nets those devices are on. junction_fwd_v covers the n+ diffusions of those devices against their wells, the p+ diffusions against the n-well on top, the wells against the deep n-well and the substrate diffusions of xwell_off, xbottom_off, xdis and xstart_on, 24 junctions in all. sleep_pair_v is the largest pair over the sleep entry, rewake_boost_v the boost at the first track after the second wake. strobe_margin_ns is the time from the gate crossing hold + 0.3 V to strobe crossing vdd/2, the smaller of a 1.6 V and a 0.2 V sample.
 
-| figure (schematic) | tt | ss | ff |
+From one whole `signoff run signoff/isahold.toml`:
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| max_pair_v (V) | 1.800 | 1.743 | 1.890 |
-| gate_hold_v (V) | 1.349 | 1.252 | 1.425 |
-| gate_body_v (V) | 1.670 | 1.582 | 1.744 |
-| junction_fwd_v (V) | 0.214 | 0.266 | 0.272 |
-| boost_v (V) | 2.678 | 2.582 | 2.793 |
-| first_boost_v (V) | 2.678 | 2.582 | 2.791 |
-| strobe_margin_ns (ns) | 0.68 | 1.28 | 0.30 |
+| max_pair_v (V) | 1.769 | 1.691 | 1.845 |
+| sleep_pair_v (V) | 1.711 | 1.661 | 1.755 |
+| gate_hold_v (V) | 1.069 | 1.007 | 1.210 |
+| gate_body_v (V) | 1.607 | 1.456 | 1.694 |
+| junction_fwd_v (V) | 0.210 | 0.268 | 0.215 |
+| boost_v (V) | 2.593 | 2.519 | 2.682 |
+| first_boost_v (V) | 2.587 | 2.514 | 2.674 |
+| rewake_boost_v (V) | 2.402 | 2.406 | 2.386 |
+| strobe_margin_ns (ns) | 1.89 | 3.33 | 0.94 |
+| switch_wells, worst error of the well estimates (%) | 0.3 | 3.4 | 6.4 |
 
-At tt and ff max_pair_v is the capacitor that the .ic sets to vdd at the start of the run. After the start, the largest pair is 1.776 V at tt and 1.855 V at ff, both between charge_supply and the bottom plate at the start of track.
+From `signoff run signoff/sampling_switch.toml` (switch_ron bench: the change of vin minus hold when 100 uA is drawn from hold in mid-track):
 
-The figures below come from a scratch transient of the cell with the same load and drivers, at DC inputs of 0.3, 0.9 and 1.5 V for two samples each. That deck is not part of the project. The on-resistance is the change of vin minus hold when 10 uA is drawn from hold in mid-track. The gate rise is 10 to 90% of the gate's final value at a 1.5 V input. Acquisition is the time from the rising clk edge until hold stays within 0.1 mV of vin, the larger of the falling and the rising full-scale step in the stress run. The pedestal is taken from 0.1 ns before the hold edge to 30 ns after it.
-
-| figure (schematic) | tt | ss | ff |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| top plate before track (V) | 1.23 | 1.07 | 1.40 |
-| gate above vin in track (V) | 1.07 | 0.98 | 1.17 |
-| on-resistance at 0.3, 0.9, 1.5 V (ohm) | 176, 179, 181 | 245, 274, 280 | 153, 157, 159 |
-| gate rise (V/ns) | 0.82 | 0.40 | 1.39 |
-| acquisition to 0.1 mV (ns) | 13.2 | 22.2 | 9.5 |
-| pedestal at 0.3, 0.9, 1.5 V (mV) | 0.0, -1.0, -0.1 | 1.2, 0.1, 0.7 | -2.1, -2.2, -1.0 |
-| supply current in track and hold (uA) | 5.0 | 3.6 | 7.9 |
+| on-resistance at 0.2, 0.9, 1.6 V (ohm) | 143, 165, 174 | 200, 249, 270 | 115, 147, 154 |
 
-In the whole macro the offset bench (nominal run, schematic) gives the pedestal and the held error below.
+The drawn switch is 4224 um2 with 433 fF of extracted wiring capacitance. The crossings (doc/crossings.md) give at most 1.859 V across a pair and 0.263 V of junction forward bias.
 
-| figure (schematic) | tt | ss | ff |
+The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --samples 0`) gives the pedestal and the held error of the whole macro:
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | -1.31, -0.99, -0.39 | -0.49, -0.76, 0.51 | -2.55, -2.39, -1.20 |
-| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | -1.10, -0.59, 0.99 | -0.20, -9.73, 2.28 | -1.89, -1.92, 0.58 |
+| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | 0.01, -0.93, -2.23 | 0.72, -0.04, -0.94 | -1.33, -2.31, -3.09 |
+| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | 0.25, -0.31, 0.15 | 1.19, 0.75, 1.98 | -0.18, -1.50, 0.48 |
 
-The sleep bench gives 0.37, 0.69 and 1.36 uA for the whole macro at tt, ss and ff, of which the cascode bias draws 0.16 to 0.5 uA.
+The sleep bench gives 0.39, 0.71 and 1.42 uA for the whole macro at tt, ss and ff, of which the cascode bias draws 0.16 to 0.5 uA.
+
+A scratch transient of the first build's 9 um schematic switch gave a gate rise of 0.82 / 0.40 / 1.39 V/ns and acquisition to 0.1 mV in 13.2 / 22.2 / 9.5 ns. It was not repeated on the 12 um drawn switch.
 
 ## Open items
 
-- The gate rises at about 1.4 V/ns at ff against 0.8 V/ns at tt. gate_hold_v stays below the 1.5 V budget.
-- At ff the largest pair after the start of the run is 35 mV below the limit. It is set by the 14 mV dip of the bottom plate and the 45 mV of charge_supply below vdd.
-- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner, which leaves the pedestal at -2.6 to -1.2 mV at ff in the macro.
+- The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
+- At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
+- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level, which leaves the pedestal at -3.1 mV at 1.5 V at ff in the macro, over the 3 mV budgeted for it; the offset rows still hold with mismatch.
 - The p-well junctions are carried as estimated capacitance to vdd, not as kit diodes, so a forward-biased well shows in junction_fwd_v but draws no current.
