@@ -78,6 +78,7 @@ The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and fal
 ## Open items
 
 - The offset sigma at 1.5 V (3.1 mV) sits at the 3 mV budget, and the top mirror still gives most of it.
+- The DAC history figure at tt (0.45 mV against 0.5 mV) has the least room of the project's rows, and its cause is the gm loop. At 0.9 V gmctl sits near the clamp (0.53 V). After a track step down from 1.5 V it comes back to the clamp slowly, and at the hold edge it is still 3.4 mV above its value after a track at 0.9 V. Its drift during hold moves the N pair's gate charge, which sits on the hold node, so the two held values part by 0.34 mV on hold itself and 0.45 mV at the output by the end of hold. This comes from a scratch copy of the settle deck at tt on the extracted core that printed hold, out and gmctl at the two hold edges; it is not part of the benches. A faster return of gmctl to the clamp would widen this margin.
 - The ugb spread at ff (11.8%) is wider on the extracted buffer than on the schematic (9.5%): the bandwidth at 0.2 V is 31.4 MHz against 35.6 MHz at 0.9 V. It meets the 20% row with room.
 - The non-dominant pole by the -135 deg measure is 2.6 times the unity-gain frequency at ff, below the 3 fu target, and 3.5 and 4.8 times at tt and ss.
 - The unity-gain bandwidth at tt is 27.4 MHz against 40 MHz in the budget.
