@@ -1,5 +1,3 @@
-import math
-
 import gdstk
 
 from .draw import CUTS, IMPLANT_ENCLOSURE, LICON, LICON_PITCH, TAP_WIDTH, boxes, cut_array, rect, tap_ring
@@ -24,11 +22,8 @@ def via1(cell, x, y, upright=True):
 
 def cuts(cell, name, x, y, width, size=0.2, space=0.2, enclosure=0.1):
     """A row of cuts centred at (x, y), as many as fit in width less the enclosure on both sides."""
-    count = max(1, math.floor((width - 2 * enclosure + space) / (size + space) + 1e-9))
-    left = x - (count * (size + space) - space) / 2
-    for index in range(count):
-        x0 = left + index * (size + space)
-        rect(cell, name, x0, y - size / 2, x0 + size, y + size / 2)
+    half = width / 2 - enclosure
+    cut_array(cell, name, size, space, x - half, y - size / 2, x + half, y + size / 2)
 
 
 def tap_bar(cell, x0, x1, y, well="p"):

@@ -30,7 +30,7 @@ The wells' junctions to the deep n-well are not extracted (Magic's sky130 rules 
 
 ## Buffer
 
-Both stages are in one cell, 149 by 101 um, turned a quarter so that it is wider than tall. Before the turn the layout reads from top to bottom:
+Both stages are in one cell, 149 by 101 um (the bounding box of the GDS that `make layout` writes), turned a quarter so that it is wider than tall. Before the turn the layout reads from top to bottom:
 
 - one n-well on vdd with the top mirrors, the cascodes and the P tail sources;
 - four n-wells side by side, each on its own source node: the P input pair (ptail), the monitor pair (msrc), the reference replica Tp,ref (rsrc) and the monitored replica Tp (tsrc);

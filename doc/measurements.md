@@ -18,7 +18,7 @@ The measurement of every bench is the .control block of its deck in benches/. te
 | noise | kT/C of an RC at 85 C and the added capacitor kT/C | | no output node, no input source |
 | gm | bandwidth at 0.9, 0.2 and 1.6 V and the spread | spread largest at 0.2 V and at 1.6 V | no crossover at 0.2 V, no output node |
 | startup | settling after the ramp and after release, ramp settled early | ramp slower and release slower | bias left off after the ramp, no sense source |
-| stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop |
+| stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range, bias-loop margin below unity and dc gain of a positive feedback loop at half and a quarter gain and with a resonant peak | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop, no bias node |
 | stress | largest pair voltage and junction forward bias, gate to hold, gate to body, boost, first boost after each wake, largest pair over the sleep entry, signed strobe margin | largest pair and largest junction in the first and in the last entry of each list, strobe margin smaller at the high and at the low level, a larger spike just outside the sleep window on either side | strobe that never closes, an inner switch net or a well port that is not there |
 
 The synthetic loops of gm and stability are ideal transconductors into R/C, so Tian's probe returns their exact loop gain. A gm-loop point whose gain stays below unity is left out by the deck, and a case checks that too.

@@ -50,7 +50,7 @@ En must be low at time zero in every bench, as it must be while vdd ramps in sil
 
 ## Results
 
-The wrapper was included by a deck that drove clk and en through 200 ohm and a kit buffer with 100 ps edges, with 20 fF on each output. En rose at 330 ns, fell at 2.3 us, rose again at 2.4 us and made a 2 ns low runt at 4.1 us. Clk rose at 50 ns and every 200 ns after.
+These figures come from a one-off (scratch) deck at tt, ss and ff, not one of the project's benches, with the kit cells from their SPICE netlists (schematic). The wrapper was included by a deck that drove clk and en through 200 ohm and a kit buffer with 100 ps edges, with 20 fF on each output. En rose at 330 ns, fell at 2.3 us, rose again at 2.4 us and made a 2 ns low runt at 4.1 us. Clk rose at 50 ns and every 200 ns after.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
