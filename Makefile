@@ -30,15 +30,15 @@ plots: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
-function: build/sequencer.vvp
+function: build/sequencer.vvp layout
 	signoff sim signoff/isahold.toml function --corner tt
 
-bench: build/sequencer.vvp
+bench: build/sequencer.vvp layout
 	signoff sim signoff/isahold.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 CROSSINGS := ss_1v89_0c,ff_1v71_85c,ss_1v71_85c,ss_rc_low,ff_rc_high
-crossings: build/sequencer.vvp
+crossings: build/sequencer.vvp layout
 	signoff sim signoff/crossings.toml startup gm stability stress settle psr hold_cap \
 	  --corner $(CROSSINGS) --out build/crossings -j 6
 

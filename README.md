@@ -117,6 +117,8 @@ The time of each ngspice run of signoff/isahold.toml was read from its run folde
 
 The 130 runs add up to about 69 minutes. The psr bench runs eight 600 ns transients of the whole core, one for each ripple phase, so it is budgeted as a whole-macro transient; an earlier table gave it 120 s, which it now exceeds. The planted fault reruns the settle bench at three corners.
 
+The times above were measured on one machine. A later `.ci/run` of a clean clone with an empty HOME, on 2026-12-25 on another machine of the same 8-core kind, passed with the same six rows open and took 39 min 29 s of wall time, against the 30 minutes aimed at: there every ngspice run took about three times as long as in the table (psr 476 to 496 s, wake 459 to 510 s, stability 245 to 337 s, startup about 25 s), so on that machine the runs exceed the budgets above. Run there on their own with the machine otherwise idle (`make bench BENCH=startup CORNER=tt`), the five startup runs still took 24 to 27 s each, so the slowdown comes from the machine rather than from runs sharing it.
+
 ## Contents
 
 | folder | contents |
