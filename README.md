@@ -65,7 +65,7 @@ Each drawn block also has a configuration of its own, judged by `signoff run` on
 
 The noise stretch row is missed at tt and ff, because the fold sources and the top mirror dominate the buffer's noise. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and the settling time still meets its row. The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of the project's rows.
 
-The model row, the sequencer's testbench, reset test and flow rows, the sleep run with the sequencer's cells and two planted faults are not built yet. signoff/pending lists them, so the verdict of `signoff run signoff/isahold.toml` is SIGNOFF OPEN rather than SIGNOFF PASS. The other configurations (buffer, crossings, hold_cap, sampling_switch) end in SIGNOFF PASS.
+The model row, the sequencer's testbench, reset test and flow rows, the sleep run with the sequencer's cells, two planted faults and the datasheet are not built yet. signoff/pending lists them, so the verdict of `signoff run signoff/isahold.toml` is SIGNOFF OPEN rather than SIGNOFF PASS. The other configurations (buffer, crossings, hold_cap, sampling_switch) end in SIGNOFF PASS.
 
 ## Layout
 
