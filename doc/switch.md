@@ -62,7 +62,7 @@ Sleep acts on the switch only through the gate-low interlock, as a hold edge doe
 
 The four isolated p-wells share one deep n-well on vdd. Magic's sky130 rules extract no p-well to deep n-well diode, so the extracted switch carries no junction for them. Each well is therefore a port, and the level above (switch_wells in cells/isahold.spice) loads it with a cap_mim_m3_1 sized to the kit's pw2dn diode at the drawn well's area and perimeter and 0.9 V of reverse bias. The switch_wells bench compares each estimate with that diode at every corner (row switch_well_estimates, at most 20%). The estimates carry the junctions' charge but no forward current, so a forward-biased well shows only in the stress bench's junction_fwd_v. The kit's diode itself is not used in the transient benches, because its near-zero series resistance stalls the time step (Kit well diode stalls the transient).
 
-The areas and perimeters are those of the p-well boxes that layout/sampling_switch.py draws; the diode column is the switch_wells bench at tt in one whole `signoff run signoff/isahold.toml`.
+The areas and perimeters are those of the p-well boxes that layout/sampling_switch.py draws, and a test in `make test` (tests/test_switch_well_geometry.py) holds the bench's typed-in figures to the drawn GDS within 1%; the diode column is the switch_wells bench at tt in one whole `signoff run signoff/isahold.toml`.
 
 | well | drawn area (um2) | perimeter (um) | pw2dn at 0.9 V reverse, tt (fF) |
 |---|---|---|---|
