@@ -1,8 +1,13 @@
 isahold sleep current with the clock running
 .include ../cells/isahold.spice
+.include ../build/flow/sequencer_cells.spice
 .include dac_load.spice
 
-xdut vin_pin vout clk en ready strobe vddm 0 isahold
+* macro as isahold connects it, with the routed sequencer's kit cells (clock tree included) in place of d_cosim
+* so that their clock and leakage currents reach vddm
+xclock clk 0 0 vddm vddm clk_buf sky130_fd_sc_hd__buf_2
+xsequencer clk_buf en bias_en ready vddm 0 sequencer_cells
+xcore vin_pin vout clk_buf bias_en strobe vddm 0 isahold_core
 xdac vout dac strobe vprev vdda 0 dac_load
 
 vddm vddm 0 {vdd}
