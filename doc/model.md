@@ -1,0 +1,63 @@
+# Behavioural model
+
+The behavioural model in model/ describes the macro from the hold edge to the settled array, and the sampled tone, with a few equations whose parameters are fitted to block runs at the same corner. It is run as the command bench `model` of signoff/isahold.toml (`build/venv/bin/python -m model.bench`), once at each corner. The bench simulates its blocks through signoff's header and netlist, so the sampling switch, the hold capacitor and the buffer are the extracted layouts and the bias is its schematic, exactly as in the other benches.
+
+## Equations
+
+The held output after a hold edge at t = 0 is the sum of five parts (model/isahold_model.py, `hold_edge`).
+
+| part | equation | parameters |
+|---|---|---|
+| static value | vout = offset + gain (vin + pedestal(vin)) | pedestal at five levels, offset and gain of the buffer |
+| array kick | the array error e falls at de/dt = -e/tau_a, at most at the slew rate; the output error o follows do/dt = -o/tau_u + c de/dt with tau_u = 1/(2 pi fu) | slew rate, switch pole tau_a and coupling c in each direction, fu at three levels |
+| hold node relaxation | a exp(-(t - ts)/tau_h) after the strobe at ts | a and tau_h at five levels, strobe delay |
+| input moving in hold | k dvin, with the output lagging by d exp(-t/tau_d) | feedthrough k, lag d and tau_d at five levels |
+| buffer recovery | r dcm exp(-(t - ts)/tau_r), after the input moved by dcm during the track phase before | r and tau_r in each direction |
+
+The array kick is the two-pole linear settling of the specification. The switch pole and the closed-loop pole of the buffer are in series, and the slew limit of the output stage applies first. The settling time is the last time that the error leaves a 0.5 mV band around its value 99.5 ns after the edge, as the settle bench measures it.
+
+Tracking is a single pole with a level-dependent time constant, (200 ohm + Ron(v)) C(v), where Ron and C are the switch's on-resistance and the hold node's capacitance at the node voltage. The switch opens a level-dependent time (the aperture) after the clock edge, so a moving input is sampled at vin(t + ta(v)). The held tone takes the node voltage at each hold edge, adds the input's slope times the aperture, the pedestal, the feedthrough of the input's move over the hold phase and the buffer's gain, and its SFDR is read from an FFT of coherently sampled values.
+
+Held noise is the kT/C of the 2 pF hold and 1 pF array capacitors at the corner temperature with the buffer's output noise from a .noise run added in power. ngspice has no periodic noise analysis, so this is an estimate. Supply coupling is the transfer from vdd to the array in hold, at 10 MHz, times 50 mVpp.
+
+## Block runs
+
+| deck (model/decks/) | circuit | parameters |
+|---|---|---|
+| track | core and array, the array following the input, five levels, a 10 mV step in each track and a move of the input 50 ns into each hold, then the five levels passed by a 5 mV/ns ramp at the hold edge | pedestal, Ron and C (area time constant and charge of the step), strobe delay, relaxation, feedthrough and lag, offset and gain, and the aperture from the ramps against the still levels |
+| kick | buffer, bias and hold capacitor behind a kit transmission gate, input moved 100 ns before the array switch closes 1.2 V away, with and without the kick | slew rate, switch pole and coupling from the difference of the two runs, recovery from the run without the kick |
+| loop | buffer with the array switch closed, Tian probe at 0.3, 0.9 and 1.5 V | fu, phase margin and loop gain |
+| noise | buffer from a stiff source at 0.9 V, array switch closed | output noise |
+| supply | core in hold at 0.9 V, clock low | supply transfer at 10 MHz |
+| settle | the settle bench itself | the transistors' settling time |
+| tone (tt only) | core and array, 15 cycles in 32 samples, full scale | the transistors' SFDR |
+
+The kick run drives the hold node through a kit transmission gate so that the buffer has the same history as in the macro (its input moved at the start of the track phase). The gate's own pedestal is common to both runs and drops out of the kick.
+
+## Figures
+
+The bench prints, at each corner, `model_settle_ns` and `transistor_settle_ns` and their difference `settle_error_pct` (the model_agreement row, at most 10%), `sfdr_db` for 31 cycles in 64 samples on the model (the stretch row), and at tt `transistor_sfdr_db` for the short transistor tone beside `model_short_sfdr_db` for the same tone on the model. It also prints the fitted figures that the datasheet quotes: fu at 0.9 V, loop gain, slew rates, the largest on-resistance, the aperture's spread over the levels, pedestal and held error at 0.3, 0.9 and 1.5 V, held noise and held ripple.
+
+These figures come from the model bench in one whole `signoff run signoff/isahold.toml`, with the drawn blocks extracted and the bias from its schematic.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model settling (ns) | 56.9 | 40.7 | 36.7 |
+| transistors' settling (ns) | 58.8 | 42.7 | 35.4 |
+| settle_error_pct (%, at most 10) | 3.3 | 4.7 | 3.8 |
+| fu at 0.9 V (MHz) | 27.4 | 21.5 | 35.6 |
+| loop gain at 1 kHz (dB) | 80.0 | 77.2 | 63.3 |
+| slew rate of the array, up and down (V/us) | 487, 473 | 327, 319 | 672, 660 |
+| largest on-resistance (ohm) | 184 | 281 | 202 |
+| aperture's spread over the levels (ps) | 745 | 1163 | 969 |
+| pedestal at 0.3 / 0.9 / 1.5 V (mV) | 0.55 / -1.97 / -2.36 | 2.27 / -0.34 / -0.46 | -2.43 / -3.32 / -3.35 |
+| held error at 0.3 / 0.9 / 1.5 V (mV) | 0.37 / -0.82 / 0.13 | 2.40 / 1.09 / 2.27 | -1.93 / -1.44 / -0.09 |
+| held noise, estimate (uV rms) | 249 | 179 | 319 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 1.32 | 2.04 | 1.25 |
+| SFDR, 31 cycles in 64 samples (dB) | 47.5 | 48.3 | 45.9 |
+
+At tt the transistors' tone of 15 cycles in 32 samples gives 49.2 dB SFDR and the model 47.8 dB for the same tone. The model's held ripple is the supply transfer in hold at a single frequency, and it lies below the psr bench's 2.93 / 3.37 / 3.60 mVpp, which also holds the ripple's effect on the clock buffer and the hold edge. The model's noise is the same estimate as the noise bench's (264 / 187 / 351 uV), from a smaller circuit.
+
+## Known limits
+
+The model keeps the parts that set the settling time at 0.5 mV, which are the slow parts after the kick (the hold node's relaxation, the input's feedthrough and the buffer's recovery), rather than the kick itself, which is over within about 25 ns. Each of these is fitted at five levels and interpolated, so a sample between the levels is an interpolation, not a simulation. The aperture is measured at one slope (5 mV/ns, about half the near-Nyquist tone's largest) and taken as linear in the slope. The attempts that led to this form are in doc/notes/model-settling-attempts.md and doc/notes/model-tone-aperture.md.
