@@ -71,5 +71,13 @@ let ugb_low = ugb[0]
 let ugb_high = ugb[14]
 echo "ugb_low_mhz = $&ugb_low"
 echo "ugb_high_mhz = $&ugb_high"
+
+* bandwidth against common mode
+echo "ugb in MHz at 0.2 to 1.6 V: $&ugb"
+let common_mode = 0.2 + 0.1*vector(points)
+setscale common_mode
+set wr_singlescale
+set wr_vecnames
+wrdata gm_ugb.txt ugb
 .endc
 .end

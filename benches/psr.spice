@@ -113,5 +113,15 @@ let ripple_phase_deg = phase[worst]
 let fit_residual_mv = vecmax(residual)
 print ripple_0p3_mvpp ripple_0p9_mvpp ripple_1p5_mvpp held_ripple_mvpp
 print ripple_phase_deg fit_residual_mv
+
+* held values against ripple phase, 0 to 315 deg in 45 deg steps
+echo "held at 0.3 V by phase: $held_0p3"
+echo "held at 0.9 V by phase: $held_0p9"
+echo "held at 1.5 V by phase: $held_1p5"
+let phase_deg = 45*vector(8)
+setscale phase_deg
+set wr_singlescale
+set wr_vecnames
+wrdata psr_held.txt level_0p3 level_0p9 level_1p5
 .endc
 .end

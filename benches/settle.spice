@@ -57,5 +57,10 @@ meas tran array_high find v(dac) at=999.5e-9
 let history_array_mv = 1000*abs(array_high - array_low)
 let array_gap_mv = 1000*max(abs(array_low - after_low), abs(array_high - after_high))
 print settle_ns history_mv history_array_mv array_gap_mv
+
+* waveforms at the array and the output
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(dac) v(vout)
 .endc
 .end

@@ -21,6 +21,7 @@ rprev prev_source vprev 100
 .control
 set num_threads=1
 save v(dac) v(ready) v(en)
+save v(xdut.xcore.nbias)
 tran 0.2n 6.45u
 
 * each wake, from en rising to ready, and the first hold that ends after ready against one a microsecond later
@@ -57,5 +58,10 @@ while k < 3
   let k = k + 1
 end
 print ready_ns ready_error_mv
+
+* waveforms of both wakes
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(ready) v(dac) v(xdut.xcore.nbias)
 .endc
 .end

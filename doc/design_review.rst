@@ -61,7 +61,7 @@ First reading
      - With en high while vdd ramps, the flops start in any state and ready can be high with the bias off. An en runt can clear the synchroniser and leave the counter done.
      - moderate
      - Ready is bias_en and a registered count-done. En low clears the synchroniser, the counter and the done flag at once, and the counter is also cleared synchronously while bias_en is low. En must be low while vdd ramps.
-     - startup bench, ``startup.settle_ns`` 241 / 310 / 196 ns against 1000 ns after release and after a 3 us vdd ramp. The d_cosim wrapper was checked with a 2 ns en runt at tt, ss and ff (ready stayed low). The Icarus reset test is not built yet.
+     - startup bench, ``startup.settle_ns`` 241 / 310 / 196 ns against 1000 ns after release and after a 3 us vdd ramp. The d_cosim wrapper was checked with a 2 ns en runt at tt, ss and ff (ready stayed low). The Icarus reset test (logic_reset row) forces every flop to unknown, random and all-ones states in 400 trials with en low at power-up and short runts that leave the counter uncleared, and gives 0 unknown or uncleared outputs; the testbench (logic_bench row) gives 0 mismatches in 640 scenarios. Met.
    * - R10
      - About 100 ngspice runs at 3 CPU minutes each exceed the 240 CPU minutes that CI can spend.
      - moderate
@@ -70,8 +70,8 @@ First reading
    * - R11
      - The sequencer in d_cosim draws no current, so the sleep bench misses its clocked flops (about 0.8 uA at ff).
      - minor
-     - The sleep bench moves to the synthesised kit-cell netlist once it exists.
-     - sleep bench, ``sleep.idd_ua`` 0.37 / 0.69 / 1.36 uA against 5 uA with the sequencer in d_cosim. The run with the sequencer's cells waits for the synthesised netlist and is listed in signoff/pending.
+     - The sleep bench uses the kit-cell netlist of the sequencer that the stock OpenROAD flow routes, clock tree included.
+     - sleep bench, ``sleep.idd_ua`` 1.45 / 1.69 / 2.73 uA against 5 uA with the routed sequencer's cells, against 0.39 / 0.71 / 1.42 uA with the sequencer in d_cosim. The clock tree's three clkbuf_8 draw most of the difference. Met.
    * - R12
      - The well's fall from vin to vss after the hold edge couples vin times Cjdb/CH into hold, a signal-dependent pedestal of about 3 mV at 1.5 V.
      - moderate
@@ -164,7 +164,7 @@ The first build was read as netlists and simulated at the crossings of the range
      - A near-Nyquist full-scale tone gives about 50.6 dB SFDR on transistors at tt, h2 dominant.
      - moderate
      - The behavioural model carries the switch's resistance and the hold node's capacitance against signal, and is set beside a short transistor tone run.
-     - Open: the model and its SFDR row belong to the next stage of the work, and signoff/pending lists the model.
+     - model bench at tt: the transistors' short tone (15 cycles in 32 samples, drawn core extracted) gives 49.2 dB and the model 47.8 dB for the same tone, once the model carries the switch's aperture against level as well as its resistance and the hold node's capacitance (doc/notes/model-tone-aperture.md). The SFDR stretch row on the model (31 cycles in 64 samples) is missed, 47.5 / 48.3 / 45.9 dB against 62 dB, and is listed in signoff/pending.
    * - B9
      - The N-tail sense of the stability bench was 2/15.5 of the tail; the gm-loop copy lacked the buffer's wire loads; the wake bench woke once, cold, at one level.
      - minor
@@ -174,4 +174,4 @@ The first build was read as netlists and simulated at the crossings of the range
 Open
 ----
 
-The rows that are not met yet, the parts that are not built yet and their reasons are listed in signoff/pending, which CI prints.
+Every row of the specification is met. The two stretch rows that are missed (SFDR on the model and the held noise estimate) are listed in signoff/pending with their figures, which CI prints.

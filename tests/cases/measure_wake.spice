@@ -7,4 +7,13 @@ vready ready 0 pwl(0 0 {ready_at} 0 {ready_at+100p} {vdd} 3.01u {vdd} 3.0101u 0 
 * the array settles towards 1.5 V after the first enable and towards 0.3 V after the second
 bdac dac 0 v = time < 30n ? 1.0 : time < 3.4u ? 1.5 - 0.5*exp(-(time - 30n)/tau) : 0.3 + 1.2*exp(-(time - 3.4u)/tau_again)
 rdac dac 0 1meg
+
+* stands in for the macro's bias line, which the bench saves for the datasheet's wake-up curve
+.subckt bias_line
+vbias nbias 0 0.6
+.ends bias_line
+.subckt core_with_bias
+xcore bias_line
+.ends core_with_bias
+xdut core_with_bias
 .end

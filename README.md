@@ -2,7 +2,7 @@
 
 Isahold is a 5 MS/s track-and-hold hard macro for SKY130 that drives the SAR ADC of a low-IF receiver. A bootstrapped NMOS switch samples the input onto a 2 pF MIM hold capacitor, and a unity-gain buffer with a constant-gm rail-to-rail input and a class-AB output drives the ADC's DAC through the DAC's own input switch. The N-pair tail of the buffer is set by a Duque-Carrillo replica loop, so the transconductance and with it the settling time stay flat over the 0.2 to 1.6 V signal range. A constant-gm beta multiplier sets every current and the reference gm. A SystemVerilog sequencer takes the macro out of sleep and raises ready once the bias and the output have settled.
 
-Every block is transistor-level SPICE on the SKY130 kit. The core is drawn: the sampling switch, the hold capacitor and the buffer each have a gdstk layout that is DRC clean and LVS matched, and the benches of the macro simulate those three blocks extracted, with the bias and the sequencer's wrapper from their sources. The bias, the top level and the sequencer are not drawn yet.
+Every block is transistor-level SPICE on the SKY130 kit. The core is drawn: the sampling switch, the hold capacitor and the buffer each have a gdstk layout that is DRC clean and LVS matched, and the benches of the macro simulate those three blocks extracted, with the bias and the sequencer's wrapper from their sources. The bias and the top level are not drawn yet, and the sequencer is taken to a routed block of kit cells by the stock OpenROAD flow (doc/flow.md).
 
 ```
               +-----------------+  hold   +---------------------------------+
@@ -31,24 +31,33 @@ The top level is `.subckt isahold vin vout clk en ready strobe vdd vss` in cells
 
 ## Results
 
-Unless a row says otherwise, each figure comes from one whole `signoff run signoff/isahold.toml` at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias is simulated from its schematic; signoff's table calls such a row "met on the schematic", because the bias has no layout yet. Offset is a 30-seed mismatch run at tt. No figure comes from the behavioural model, which is not written yet.
+The tables are those of the datasheet (doc/datasheet.md). Every figure below comes from one whole `signoff run signoff/isahold.toml` at tt, ss and ff (34 min of wall time and 247 CPU minutes on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
 
-| row | limit | tt | ss | ff | bench | netlist |
-|---|---|---|---|---|---|---|
-| held error over a 0.2 to 1.6 V staircase after ready (mV) | 15 | 1.45 | 3.22 | 2.12 | function | drawn core extracted |
-| settling to 0.5 mV after a 1.2 V DAC kick (ns) | 80 | 58.8 | 42.7 | 35.4 | settle | drawn core extracted |
-| unity-gain bandwidth spread, 0.2 to 1.6 V (%) | 15 tt, 20 | 3.3 | 5.8 | 11.8 | gm | buffer and hold capacitor extracted |
-| held ripple, 50 mVpp at 10 MHz on vdd (mVpp) | 10 | 2.93 | 3.37 | 3.60 | psr | drawn core extracted |
-| offset with pedestal, mean plus and minus three sigma at 0.3 / 0.9 / 1.5 V (mV) | 15 | 6.6 / 7.2 / 9.4 | | | offset | drawn core extracted |
-| en to ready (ns) | 2000 | 1571 | 1571 | 1570 | wake | drawn core extracted |
-| held output at ready against its settled value (mV) | 0.5 | 0.001 | 0.004 | 0.005 | wake | drawn core extracted |
-| sleep current, clock running (uA) | 5 | 0.39 | 0.71 | 1.42 | sleep | drawn core extracted, sequencer in d_cosim |
-| active power (mW) | 1.8 | 0.87 | | | power | drawn core extracted |
-| largest voltage on a boosted device (V) | 1.89 | 1.77 | 1.69 | 1.84 | stress | switch and hold capacitor extracted |
-| buffer phase margin, DAC switch open and closed (deg) | 60 | 78.3 | 80.6 | 73.3 | stability | buffer extracted |
-| gm-loop phase margin (deg) | 45 | 56.3 | 59.3 | 54.3 | stability | buffer extracted |
-| bias start-up to 1% (ns) | 1000 | 268 | 364 | 216 | startup | buffer extracted |
-| held noise with kT/C, a .noise estimate (uV rms, stretch) | 200 | 264 | 187 | 351 | noise | drawn core extracted |
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| settling to 0.5 mV after a 1.2 V DAC kick (ns) | 80 | 58.8 | 42.7 | 35.4 | extracted core |
+| unity-gain bandwidth spread, 0.2 to 1.6 V (%) | 15 at tt, 20 | 3.3 | 5.8 | 11.8 | extracted buffer |
+| held ripple, 50 mVpp at 10 MHz on vdd (mVpp) | 10 | 2.93 | 3.37 | 3.60 | extracted core |
+| offset with pedestal, mean and three sigma at 0.3 / 0.9 / 1.5 V (mV) | 15 | 6.6 / 7.2 / 9.4 | | | extracted core, 30 seeds |
+| en to ready (ns) | 2000 | 1571 | 1571 | 1570 | extracted core, sequencer in d_cosim |
+| held output at ready against its settled value (mV) | 0.5 | 0.001 | 0.004 | 0.005 | extracted core, sequencer in d_cosim |
+| sleep current, clock running (uA) | 5 | 1.45 | 1.69 | 2.73 | extracted core, routed sequencer's kit cells |
+| active power (mW) | 1.8 | 0.87 | | | extracted core |
+| held error over a 0.2 to 1.6 V staircase after ready (mV) | 15 | 1.45 | 3.22 | 2.12 | extracted core, sequencer in d_cosim |
+| largest voltage on a boosted device (V) | 1.89 | 1.77 | 1.69 | 1.84 | extracted switch |
+| buffer phase margin, DAC switch open and closed (deg) | 60 | 78.3 | 80.6 | 73.3 | extracted buffer |
+| gm-loop phase margin (deg) | 45 | 56.3 | 59.3 | 54.3 | extracted buffer |
+| bias start-up to 1% (ns) | 1000 | 268 | 364 | 216 | extracted buffer as the bias load |
+| model's settling against the transistors' (%) | 10 | 3.3 | 4.7 | 3.8 | model beside extracted core |
+| SFDR, 31 cycles in 64 samples, full scale (dB, stretch) | 62 | 47.5 | 48.3 | 45.9 | model |
+| held noise with kT/C, a .noise estimate (uV rms, stretch) | 200 | 264 | 187 | 351 | extracted core |
+| sequencer testbench mismatches | 0 | 0 | | | RTL in Icarus, 640 scenarios |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus, 400 trials |
+| violations after detailed routing | 0 | 0 | | | stock OpenROAD flow, sky130hd |
+| worst setup slack, slow and fast, 5% derate (ns) | 0 | 9.771 | | | routed sequencer |
+| worst hold slack, slow and fast, 5% derate (ns) | 0 | 0.156 | | | routed sequencer |
+
+The model's settling time is 56.9 / 40.7 / 36.7 ns against the transistors' 58.8 / 42.7 / 35.4 ns. At tt the transistors' short tone (15 cycles in 32 samples) gives 49.2 dB SFDR, and the model 47.8 dB for the same tone. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
 
 The project's own rows, in the same run:
 
@@ -59,13 +68,19 @@ The project's own rows, in the same run:
 | array against output at the end of hold for those samples (mV) | 0.5 | 0.007 | 0.028 | 0.002 |
 | largest forward bias of a switch junction (V) | 0.3 | 0.210 | 0.268 | 0.215 |
 | switch well estimates against the kit's pw2dn diode (%) | 20 | 0.3 | 3.4 | 6.4 |
-| at 1.71 and 1.89 V and 0 and 85 C: bias start-up (ns), settling (ns), buffer and gm-loop margins (deg), bias loop gain below unity (dB) | 1000, 80, 60, 45, 3 | 364, 65.8, 72.9, 53.7, 4.9 at worst over the three corners | | |
+| bias start-up at 1.71 and 1.89 V and 0 and 85 C (ns) | 1000 | 288 | 364 | 236 |
+| settling at 1.71 and 1.89 V and 0 and 85 C (ns) | 80 | 62.0 | 65.8 | 50.8 |
+| buffer phase margin at 1.71 and 1.89 V and 0 and 85 C (deg) | 60 | 77.7 | 80.6 | 72.9 |
+| gm-loop phase margin at 1.71 and 1.89 V and 0 and 85 C (deg) | 45 | 55.4 | 57.6 | 53.7 |
+| bias loop gain below unity at 1.71 and 1.89 V and 0 and 85 C (dB) | 3 | 5.11 | 5.29 | 4.95 |
+
+The two stretch rows are missed. SFDR near Nyquist is set by the sampling switch's aperture, which moves by 0.75 ns (tt) to 1.16 ns (ss) over the input range (doc/notes/model-tone-aperture.md). The noise estimate is set by the fold sources and the top mirror of the buffer, and the .noise part counts some of the sampled noise twice, so it errs high. The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
 Each drawn block also has a configuration of its own, judged by `signoff run` on its layout: the hold capacitor 2.14 / 2.40 / 1.89 pF against 1.7 to 2.6 pF (signoff/hold_cap.toml), the switch's on-resistance 174 / 270 / 154 ohm against 300 ohm (signoff/sampling_switch.toml), and the buffer's ugb spread 3.3 / 5.8 / 11.8% against 20% (signoff/buffer.toml). signoff/crossings.toml holds the rows of the crossings that failed in the first build, at ff with high resistors and capacitors on the drawn core: 2.88 mVpp of held ripple, 0.235 V of junction forward bias and 1.843 V across a pair. doc/crossings.md gives every block's shortest bench at five crossings of the ranges.
 
-The noise stretch row is missed at tt and ff, because the fold sources and the top mirror dominate the buffer's noise. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and the settling time still meets its row. The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of the project's rows.
+Three planted faults are caught in `signoff run signoff/isahold.toml`: the DAC strobe taken from the clock phase (tests/cases/strobe_from_clock.patch, caught by dac_history), the beta multiplier's resistor entered at twice its length (tests/cases/bias_resistor_doubled.patch, caught by settling, and it moves the model's unity-gain frequency at tt from 27.4 to 15.4 MHz) and ready taken from count_done alone (tests/cases/ready_without_bias_en.patch, caught by logic_reset). The layout fault is caught in signoff/hold_cap.toml (Layout, below).
 
-The model row, the sequencer's testbench, reset test and flow rows, the sleep run with the sequencer's cells, two planted faults and the datasheet are not built yet. signoff/pending lists them, so the verdict of `signoff run signoff/isahold.toml` is SIGNOFF OPEN rather than SIGNOFF PASS. The other configurations (buffer, crossings, hold_cap, sampling_switch) end in SIGNOFF PASS.
+signoff/pending holds no row of the specification. It lists the two missed stretch rows under keys of the project's own, so that CI prints them.
 
 ## Layout
 
@@ -81,7 +96,7 @@ Each block is drawn by a script in layout/ (`make layout`), and `make plots` dra
 
 The sign-off command `signoff` must be installed. It runs DRC, LVS and extraction of the drawn blocks and every bench of each configuration in signoff/, holds each figure to the locked limits in signoff/isahold.limits.toml and to the project's own rows, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under $PDK_ROOT. `make test` builds its own Python environment (build/venv, from requirements.txt) for pytest, numpy, gdstk and matplotlib, and .ci/run installs the system tools and calls it.
+The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under $PDK_ROOT, and the sequencer's flow needs OpenROAD, Yosys and OpenROAD-flow-scripts in $FLOW_HOME. `make test` builds its own Python environment (build/venv, from requirements.txt) for pytest, numpy, gdstk and matplotlib, and .ci/run installs the system tools and calls it.
 
 ## Use
 
@@ -90,6 +105,9 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KL
     make layout       # the GDS of the drawn blocks, in build/gds/
     make plots        # the layout pictures in doc/
     make crossings    # each block's shortest bench at five crossings of the ranges, in build/crossings/
+    make logic        # the sequencer's testbench and reset test in Icarus
+    make flow         # the sequencer through the stock OpenROAD flow, and its kit cells for the sleep bench
+    make curves       # the datasheet's curves, from one run of each bench at tt
 
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner, and `make tables` builds the gm/ID and delay tables of scripts/gmid.py under build/gmid/.
 
@@ -117,7 +135,9 @@ The time of each ngspice run of signoff/isahold.toml was read from its run folde
 
 The 130 runs add up to about 69 minutes. The psr bench runs eight 600 ns transients of the whole core, one for each ripple phase, so it is budgeted as a whole-macro transient; an earlier table gave it 120 s, which it now exceeds. The planted fault reruns the settle bench at three corners.
 
-The times above were measured on one machine. A later `.ci/run` of a clean clone with an empty HOME, on 2026-12-25 on another machine of the same 8-core kind, passed with the same six rows open and took 39 min 29 s of wall time, against the 30 minutes aimed at: there every ngspice run took about three times as long as in the table (psr 476 to 496 s, wake 459 to 510 s, stability 245 to 337 s, startup about 25 s), so on that machine the runs exceed the budgets above. Run there on their own with the machine otherwise idle (`make bench BENCH=startup CORNER=tt`), the five startup runs still took 24 to 27 s each, so the slowdown comes from the machine rather than from runs sharing it.
+The times above were measured on one machine, before the model, logic and flow benches existed. A later `.ci/run` of a clean clone with an empty HOME, on another machine of the same 8-core kind, took 39 min 29 s of wall time against the 30 minutes aimed at: there every ngspice run took about three times as long as in the table (psr 476 to 496 s, wake 459 to 510 s, stability 245 to 337 s, startup about 25 s), so on that machine the runs exceed the budgets above. Run there on their own with the machine otherwise idle (`make bench BENCH=startup CORNER=tt`), the five startup runs still took 24 to 27 s each, so the slowdown comes from the machine rather than from runs sharing it.
+
+On that second machine, the whole `signoff run signoff/isahold.toml` with the model, logic and flow benches took 33 min 57 s of wall time and 247 CPU minutes. The model bench took 374 and 379 s at ss and ff and 1004 s at tt, where it also runs the 6.7 us transistor tone (about 520 s on its own). The logic bench took 1 s and the flow bench 7 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again. The planted faults took 152 s.
 
 ## Contents
 
@@ -125,9 +145,11 @@ The times above were measured on one machine. A later `.ci/run` of a clean clone
 |---|---|
 | cells/ | one subcircuit a file: sampling_switch, hold_cap, input_stage, output_stage, bias, and the levels above (buffer, isahold) |
 | layout/ | one gdstk script for each drawn block, their shared drawing code in layout/common/, and the picture script |
-| rtl/ | the sequencer and its d_cosim wrapper for ngspice |
+| rtl/ | the sequencer, its d_cosim wrapper for ngspice, and its testbench, event-level core model and reset test in rtl/tb/ |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer |
+| model/ | the behavioural model, its fits, its block decks and its command bench |
 | benches/ | one ngspice deck a bench, and the DAC load |
-| scripts/ | gm/ID and delay tables |
+| scripts/ | gm/ID and delay tables, the logic benches, the flow, the kit-cell netlist writer and the datasheet curves |
 | tests/ | pytest tests of the tables and of every bench's measurement, on synthetic waveforms, and the planted faults in tests/cases/ |
-| doc/ | the block descriptions, the layout, the crossings, the design review, the design notes and the layout pictures |
+| doc/ | the datasheet and its curves, the block descriptions, the model, the flow, the layout, the crossings, the design review, the design notes and the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
