@@ -137,7 +137,7 @@ The 130 runs add up to about 69 minutes. The psr bench runs eight 600 ns transie
 
 The times above were measured on one machine, before the model, logic and flow benches existed. A later `.ci/run` of a clean clone with an empty HOME, on another machine of the same 8-core kind, took 39 min 29 s of wall time against the 30 minutes aimed at: there every ngspice run took about three times as long as in the table (psr 476 to 496 s, wake 459 to 510 s, stability 245 to 337 s, startup about 25 s), so on that machine the runs exceed the budgets above. Run there on their own with the machine otherwise idle (`make bench BENCH=startup CORNER=tt`), the five startup runs still took 24 to 27 s each, so the slowdown comes from the machine rather than from runs sharing it.
 
-On that second machine, the whole `signoff run signoff/isahold.toml` with the model, logic and flow benches took 33 min 57 s of wall time and 247 CPU minutes. The model bench took 374 and 379 s at ss and ff and 1004 s at tt, where it also runs the 6.7 us transistor tone (about 520 s on its own). The logic bench took 1 s and the flow bench 7 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again. The planted faults took 152 s.
+On that second machine, the whole `signoff run signoff/isahold.toml` with the model, logic and flow benches took 33 min 57 s of wall time and 247 CPU minutes. The model bench took 374 and 379 s at ss and ff and 1004 s at tt, where it also runs the 6.7 us transistor tone (about 520 s on its own). The logic bench took 1 s and the flow bench 7 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again. The planted faults took 152 s. A `.ci/run` of a clean clone with an empty HOME then passed in 44 min 14 s of wall time (276 CPU minutes), every configuration ending in SIGNOFF PASS.
 
 ## Contents
 

@@ -79,3 +79,5 @@ These figures come from signoff sim on the sleep bench at each corner. The d_cos
 | routed kit cells, clock tree included | 1.45 | 1.69 | 2.73 |
 
 The limit is 5 uA. Note that the synthesised netlist has no clock tree, and the routed one adds 0.6 to 0.8 uA. Its three clkbuf_8 switch with the clock in sleep too, while the three port buffers sit on en and the outputs, which are static in sleep.
+
+In the sleep run ngspice warns that sky130_fd_sc_hd__inv_1 is defined twice, because signoff adds the kit's subcircuit once for the bias and once for the sequencer's cells. Both copies are the kit's own, and ngspice keeps the first, so the figure is not affected.
