@@ -71,7 +71,7 @@ First reading
      - The sequencer in d_cosim draws no current, so the sleep bench misses its clocked flops (about 0.8 uA at ff).
      - minor
      - The sleep bench uses the kit-cell netlist of the sequencer that the stock OpenROAD flow routes, clock tree included.
-     - sleep bench, ``sleep.idd_ua`` 1.45 / 1.69 / 2.73 uA against 5 uA with the routed sequencer's cells, against 0.39 / 0.71 / 1.42 uA with the sequencer in d_cosim. The clock tree's three clkbuf_8 draw most of the difference. Met.
+     - sleep bench in the whole sign-off run (drawn core extracted, bias schematic), ``sleep.idd_ua`` 1.45 / 1.69 / 2.73 uA against 5 uA with the routed sequencer's cells, against 0.39 / 0.71 / 1.42 uA with the sequencer in d_cosim in the run before. The clock tree's three clkbuf_8 draw most of the difference. Met.
    * - R12
      - The well's fall from vin to vss after the hold edge couples vin times Cjdb/CH into hold, a signal-dependent pedestal of about 3 mV at 1.5 V.
      - moderate
@@ -164,7 +164,7 @@ The first build was read as netlists and simulated at the crossings of the range
      - A near-Nyquist full-scale tone gives about 50.6 dB SFDR on transistors at tt, h2 dominant.
      - moderate
      - The behavioural model carries the switch's resistance and the hold node's capacitance against signal, and is set beside a short transistor tone run.
-     - model bench at tt: the transistors' short tone (15 cycles in 32 samples, drawn core extracted) gives 49.2 dB and the model 47.8 dB for the same tone, once the model carries the switch's aperture against level as well as its resistance and the hold node's capacitance (doc/notes/model-tone-aperture.md). The SFDR stretch row on the model (31 cycles in 64 samples) is missed, 47.5 / 48.3 / 45.9 dB against 62 dB, and is listed in signoff/pending.
+     - model bench at tt in the whole sign-off run: the transistors' short tone (15 cycles in 32 samples, drawn core extracted) gives 49.2 dB and the model 47.8 dB for the same tone, once the model carries the switch's aperture against level as well as its resistance and the hold node's capacitance (doc/notes/model-tone-aperture.md). The SFDR stretch row on the model (31 cycles in 64 samples) is missed, 47.5 / 48.3 / 45.9 dB against 62 dB, and is listed in signoff/pending.
    * - B9
      - The N-tail sense of the stability bench was 2/15.5 of the tail; the gm-loop copy lacked the buffer's wire loads; the wake bench woke once, cold, at one level.
      - minor

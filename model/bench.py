@@ -48,7 +48,7 @@ def fit_parameters(runner, vdd, temperature):
 
     runner.run("track", outputs=["track.txt"])
     time, columns = read_columns(runner.folder / "track.txt", 6)
-    sampling = fit.sampling([time] + columns[:4] + [columns[4]], TRACK_LEVELS, FIRST_EDGE, PERIOD, vdd)
+    sampling = fit.sampling([time] + columns[:5], TRACK_LEVELS, FIRST_EDGE, PERIOD, vdd)
     order = np.argsort(sampling["node"])
     parameters.levels = sampling["node"][order]
     for name in ("pedestal", "on_resistance", "node_capacitance", "strobe_delay", "tail", "tail_time",
@@ -58,13 +58,12 @@ def fit_parameters(runner, vdd, temperature):
     parameters.gain = sampling["gain"]
 
     runner.run("loop", outputs=[f"loop_{index}" for index in range(len(LOOP_LEVELS))])
-    unity, margins, gains = [], [], []
+    unity, gains = [], []
     for index in range(len(LOOP_LEVELS)):
         frequency, (real, imaginary) = read_columns(runner.folder / f"loop_{index}", 2)
-        figures = fit.loop(frequency, real + 1j * imaginary)
-        unity.append(figures[0])
-        margins.append(figures[1])
-        gains.append(figures[2])
+        frequency_unity, _, gain = fit.loop(frequency, real + 1j * imaginary)
+        unity.append(frequency_unity)
+        gains.append(gain)
     parameters.unity_gain_hz = np.interp(parameters.levels, LOOP_LEVELS, unity)
 
     runner.run("kick", outputs=["kick_down.txt", "still_down.txt", "kick_up.txt", "still_up.txt"])
@@ -82,7 +81,7 @@ def fit_parameters(runner, vdd, temperature):
     frequency, (real, imaginary) = read_columns(runner.folder / "supply.txt", 2)
     parameters.supply_gain = float(np.abs(np.interp(10e6, frequency, real)
                                           + 1j * np.interp(10e6, frequency, imaginary)))
-    return parameters, {"unity": unity, "margins": margins, "gains": gains}
+    return parameters, {"unity": unity, "gains": gains}
 
 
 def transistor_tone(runner):

@@ -17,9 +17,8 @@ def crossing(time, values, level, after, rising=True):
     if len(candidates) == 0:
         raise FitError(f"no crossing of {level} after {after}")
     index = candidates[0]
-    return float(np.interp(level, sorted([values[index], values[index + 1]]),
-                           [time[index], time[index + 1]] if sign * values[index] < sign * values[index + 1]
-                           else [time[index + 1], time[index]]))
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
 def linear_fit(columns, values, times_constant):
@@ -87,10 +86,11 @@ def time_constant(time, values, start, stop):
 
 
 def sampling(data, levels, first_edge, period, vdd):
-    """Tracking, pedestal, strobe, tail and feedthrough at each level of the tracking run.
+    """Tracking, pedestal, strobe, relaxation, feedthrough, lag and aperture at each level of the tracking run.
 
     Each level is tracked with a 10 mV step 50 ns before its hold edge, and the input moves to the next
-    level 50 ns after it, with the array following the input so that nothing is kicked.
+    level 50 ns after it, with the array following the input so that nothing is kicked. The same levels
+    are then passed by a ramp at their hold edges.
     """
     time, source, pin, node, array, strobe = data
     results = {name: [] for name in ("pedestal", "on_resistance", "node_capacitance", "strobe_delay",
@@ -217,8 +217,7 @@ def direction(kicked, still, vdd, unity_gain_hz):
     response = kick(parameters, 0.0, step, relative)
     unit.coupling = 0.0
     response = response - kick(parameters, 0.0, step, relative)
-    measured = output_change
     early = relative < 20e-9
-    coupling = float(np.dot(response[early], measured[early]) / np.dot(response[early], response[early]))
+    coupling = float(np.dot(response[early], output_change[early]) / np.dot(response[early], response[early]))
     return Direction(slew=slew, array_time=float(array_time), coupling=coupling,
                      recovery=float(recovery), recovery_time=float(recovery_time))

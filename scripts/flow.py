@@ -149,15 +149,10 @@ def read(path):
 
 
 def main(argv=None):
-    arguments = argparse.ArgumentParser(description="Take the sequencer through the kit's stock OpenROAD flow.")
-    arguments.add_argument("--synth", action="store_true", help="stop after synthesis, for the kit-cell netlist")
-    options = arguments.parse_args(argv)
+    argparse.ArgumentParser(description="Take the sequencer through the kit's stock OpenROAD flow.").parse_args(argv)
     try:
         if not os.environ.get("FLOW_HOME"):
             raise ReportError("FLOW_HOME is not set")
-        if options.synth:
-            run_flow("synth")
-            return 0
         run_flow()
         results = WORK / "results" / DESIGN
         reports = WORK / "reports" / DESIGN

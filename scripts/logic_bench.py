@@ -81,8 +81,8 @@ def run(command, folder):
 
 def simulate(name, sources, folder):
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), str(DESIGN), *(str(source) for source in sources)],
-        folder)
+    run(["iverilog", "-g2012", "-I", str(ROOT / "rtl" / "tb"), "-o", str(image), str(DESIGN),
+         *(str(source) for source in sources)], folder)
     text = run(["vvp", "-n", str(image)], folder)
     (folder / f"{name}.log").write_text(text)
     return text

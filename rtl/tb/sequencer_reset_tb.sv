@@ -25,11 +25,7 @@ module sequencer_reset_tb;
   int runts = 0;
   string state_name;
 
-  always begin
-    #(HalfPeriod);
-    if (!clock_run) wait (clock_run);
-    clk = ~clk;
-  end
+  `include "stimulus.svh"
 
   // reset point
   // Icarus applies the asynchronous clear on an edge only, so a trial's checks start at the
@@ -97,14 +93,6 @@ module sequencer_reset_tb;
   endtask
 
   // forced states
-  function automatic int uniform(input int low, input int high);
-    return $dist_uniform(seed, low, high);
-  endfunction
-
-  task automatic pause(input int picoseconds);
-    #(picoseconds * 0.001);
-  endtask
-
   function automatic logic random_bit(input int kind);
     int draw;
     case (kind)

@@ -33,13 +33,7 @@ module sequencer_tb;
   int clock_stops = 0;
   int close_calls = 0;
 
-  // 5 MHz clock, high for track
-  // a stop holds the present level, and a restart toggles at once
-  always begin
-    #(HalfPeriod);
-    if (!clock_run) wait (clock_run);
-    clk = ~clk;
-  end
+  `include "stimulus.svh"
 
   // expected synchroniser state
   // edges counts the rising clk edges since en rose that the synchroniser must have seen. an
@@ -129,14 +123,6 @@ module sequencer_tb;
   endtask
 
   // stimulus helpers
-  function automatic int uniform(input int low, input int high);
-    return $dist_uniform(seed, low, high);
-  endfunction
-
-  task automatic pause(input int picoseconds);
-    #(picoseconds * 0.001);
-  endtask
-
   task automatic stop_clock(input logic level);
     wait (clk === level);
     clock_run = 1'b0;

@@ -78,7 +78,7 @@ The two stretch rows are missed. SFDR near Nyquist is set by the sampling switch
 
 Each drawn block also has a configuration of its own, judged by `signoff run` on its layout: the hold capacitor 2.14 / 2.40 / 1.89 pF against 1.7 to 2.6 pF (signoff/hold_cap.toml), the switch's on-resistance 174 / 270 / 154 ohm against 300 ohm (signoff/sampling_switch.toml), and the buffer's ugb spread 3.3 / 5.8 / 11.8% against 20% (signoff/buffer.toml). signoff/crossings.toml holds the rows of the crossings that failed in the first build, at ff with high resistors and capacitors on the drawn core: 2.88 mVpp of held ripple, 0.235 V of junction forward bias and 1.843 V across a pair. doc/crossings.md gives every block's shortest bench at five crossings of the ranges.
 
-Three planted faults are caught in `signoff run signoff/isahold.toml`: the DAC strobe taken from the clock phase (tests/cases/strobe_from_clock.patch, caught by dac_history), the beta multiplier's resistor entered at twice its length (tests/cases/bias_resistor_doubled.patch, caught by settling, and it moves the model's unity-gain frequency at tt from 27.4 to 15.4 MHz) and ready taken from count_done alone (tests/cases/ready_without_bias_en.patch, caught by logic_reset). The layout fault is caught in signoff/hold_cap.toml (Layout, below).
+Three planted faults are caught in `signoff run signoff/isahold.toml`: the DAC strobe taken from the clock phase (tests/cases/strobe_from_clock.patch, caught by dac_history), the beta multiplier's resistor entered at twice its length (tests/cases/bias_resistor_doubled.patch, caught by settling; in a scratch run of the model's loop deck at tt on the extracted buffer it moves the unity-gain frequency from 27.4 to 15.4 MHz) and ready taken from count_done alone (tests/cases/ready_without_bias_en.patch, caught by logic_reset). The layout fault is caught in signoff/hold_cap.toml (Layout, below).
 
 signoff/pending holds no row of the specification. It lists the two missed stretch rows under keys of the project's own, so that CI prints them.
 

@@ -100,7 +100,7 @@ Wake-up (wake bench). En, ready, the bias line (nbias) and the held output from 
 
 ## Layout
 
-The sampling switch, the hold capacitor and the buffer are drawn by gdstk scripts in layout/ and are DRC clean and LVS matched in `signoff run` on their own configurations. The bias and the top level are not drawn yet, and the hold-node wire between the drawn blocks is an estimate.
+The sampling switch, the hold capacitor and the buffer are drawn by gdstk scripts in layout/ and are DRC clean and LVS matched in `signoff run` on their own configurations. The areas and the extracted wiring capacitance below come from those runs (signoff/sampling_switch.toml, hold_cap.toml and buffer.toml, capacitance-only extraction). The bias and the top level are not drawn yet, and the hold-node wire between the drawn blocks is an estimate.
 
 | block | area (um2) | extracted wiring (fF) | picture |
 |---|---|---|---|
@@ -108,7 +108,7 @@ The sampling switch, the hold capacitor and the buffer are drawn by gdstk script
 | hold capacitor | 1293 | 131 | ![hold capacitor](layout_hold_cap.png) |
 | buffer | 15060 | 1806 | ![buffer](layout_buffer.png) |
 
-The sequencer is routed by the stock OpenROAD flow on sky130hd in a 60 x 60 um block of 28 cells (doc/flow.md).
+The sequencer is routed by the stock OpenROAD flow on sky130hd in a 60 x 60 um block of 28 cells (scripts/flow.py, doc/flow.md).
 
 ## Integration
 
@@ -116,4 +116,4 @@ The converter's input switch must be a transmission gate closed by strobe (high)
 
 En is asynchronous and may fall at any time, track included. It must be low while vdd ramps. Ready falls within about 1 ns of en, and bias_en with it, so the converter must stop at once. Ready does not rise again until six clock periods after the synchroniser has released the bias.
 
-A second channel for I/Q matching is placed beside this one as a mirror image, so the two hold capacitors and the two switches sit side by side, the same distance from the clock buffer. Both channels must take clk from one buffer through wires of equal length, because a skew of 10 ps between the channels is a phase error of about 0.01 degree at 2.5 MHz and the aperture moves by 0.75 ns over the input range (doc/model.md). The bias can feed both channels: pbias and nbias are gate lines that draw no current, and each channel's buffer copies them with its own mirrors. The hold capacitors are built from 0.5 pF units in a 2 x 2 common centroid, so the second channel's array is drawn with the same unit, orientation and met4 ring, and the two arrays face each other across the axis of symmetry. Only one sequencer is needed: d_cosim can hold only one instance in a deck, and one sequencer's bias_en and ready serve both channels.
+A second channel for I/Q matching is placed beside this one as a mirror image, so the two hold capacitors and the two switches sit side by side, the same distance from the clock buffer. Both channels must take clk from one buffer through wires of equal length, because a skew of 10 ps between the channels is a phase error of about 0.01 degree at 2.5 MHz and the aperture moves by 0.75 ns over the input range at tt (model, doc/model.md). The bias can feed both channels: pbias and nbias are gate lines that draw no current, and each channel's buffer copies them with its own mirrors. The hold capacitors are built from 0.5 pF units in a 2 x 2 common centroid, so the second channel's array is drawn with the same unit, orientation and met4 ring, and the two arrays face each other across the axis of symmetry. Only one sequencer is needed: d_cosim can hold only one instance in a deck, and one sequencer's bias_en and ready serve both channels.

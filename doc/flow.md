@@ -10,7 +10,7 @@ The sequencer (rtl/sequencer.sv) is taken from RTL to GDS by the stock OpenROAD-
 | setup_slack_ns | least "worst slack max" of the two corners | at least 0 |
 | hold_slack_ns | least "worst slack min" of the two corners | at least 0 |
 
-Everything the flow writes is kept under build/flow/ (WORK_HOME), never in $FLOW_HOME. The outputs are reused while rtl/sequencer.sv, flow/config.mk and flow/constraint.sdc hash to the value in build/flow/sources.sha256, and are deleted before the flow runs again otherwise. The flow's own make rules do not see a change to the configuration, which is why the hash is kept. The timing and the parsing run every time. The script exits non-zero when the flow fails, a report or a count is missing, a line is not understood, an endpoint is unconstrained or the router's report and log disagree. With --synth it stops after synthesis.
+Everything the flow writes is kept under build/flow/ (WORK_HOME), never in $FLOW_HOME. The outputs are reused while rtl/sequencer.sv, flow/config.mk and flow/constraint.sdc hash to the value in build/flow/sources.sha256, and are deleted before the flow runs again otherwise. The flow's own make rules do not see a change to the configuration, which is why the hash is kept. The timing and the parsing run every time. The script exits non-zero when the flow fails, a report or a count is missing, a line is not understood, an endpoint is unconstrained or the router's report and log disagree.
 
 The script is the command bench flow of the project's sign-off configuration, with no corners of its own because it covers slow and fast itself.
 
@@ -70,7 +70,7 @@ The tap and filler cells are not counted.
 
 The sleep bench uses build/flow/sequencer_cells.spice in place of the d_cosim wrapper, so that the sequencer's clock and leakage currents are counted. scripts/verilog_to_spice.py writes that file from the routed netlist (6_final.v), because the clock tree that the flow adds switches in sleep as well. `make flow` runs the flow and writes it, and `make test` does so before the sign-off runs. The subcircuit has the wrapper's ports (clk en bias_en ready vdd vss) and its sky130_fd_sc_hd__buf_2 drivers on bias_en and ready. Each instance takes the port order of the kit's SPICE subcircuit, with VPWR and VPB on vdd and VGND and VNB on vss. An output that the netlist leaves open gets a net of its own. An unknown cell, an open input or a line that is not understood stops the script. The bench builds the macro from isahold_core, the kit clock buffer and sequencer_cells, connected as in isahold.
 
-These figures come from signoff sim on the sleep bench at each corner. The d_cosim row is the same bench with the sequencer_cosim wrapper, the synthesised row a copy of the deck with the subcircuit written from 1_2_yosys.v, and the routed row is the bench as it stands. The sign-off run's figures are in the datasheet.
+These figures come from signoff sim on the sleep bench at each corner, with the drawn core extracted and the bias from its schematic. The d_cosim row is the same bench with the sequencer_cosim wrapper, the synthesised row a copy of the deck with the subcircuit written from 1_2_yosys.v, and the routed row is the bench as it stands. The sign-off run's figures are in the datasheet.
 
 | sequencer | tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|

@@ -124,7 +124,7 @@ The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --sa
 | pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | 0.01, -0.93, -2.23 | 0.72, -0.04, -0.94 | -1.33, -2.31, -3.09 |
 | at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | 0.25, -0.31, 0.15 | 1.19, 0.75, 1.98 | -0.18, -1.50, 0.48 |
 
-The sleep bench gives 1.45, 1.69 and 2.73 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
+In the whole sign-off run (drawn core extracted, bias schematic) the sleep bench gives 1.45, 1.69 and 2.73 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
 
 A scratch transient of the first build's 9 um schematic switch gave a gate rise of 0.82 / 0.40 / 1.39 V/ns and acquisition to 0.1 mV in 13.2 / 22.2 / 9.5 ns. It was not repeated on the 12 um drawn switch.
 

@@ -2,7 +2,7 @@
 
 The model_agreement row holds the model's settling time within 10% of the extracted core's. At tt the core settles in 58.8 ns, set by the edge where the output goes from 0.3 to 1.5 V. The error there enters the 0.5 mV band on a slow tail that falls only 0.02 mV/ns, so 0.1 mV of error in the modelled tail moves the figure by 5 ns (8.5%).
 
-Each attempt below was run at tt on the same block runs (extracted switch, hold capacitor and buffer, schematic bias), with the settle bench's waveform as the reference.
+Each attempt below was fitted at tt to one set of scratch runs of the model's block decks (extracted switch, hold capacitor and buffer, schematic bias, with signoff's tt header and netlist), and compared with a scratch run of the settle bench at tt on the same netlist. Attempt 4 was then confirmed by the model bench in a whole `signoff run signoff/isahold.toml`, which gave the same 3.3% at tt.
 
 | attempt | form | model (ns) | transistors (ns) | difference |
 |---|---|---|---|---|
