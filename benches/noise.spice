@@ -24,19 +24,20 @@ rprev prev_source vprev 100
 .control
 set num_threads=1
 
-* ngspice has no periodic noise analysis, so the buffer and sampling network
-* are taken from .noise at the array while tracking 0.9 V with the array
-* switch held closed, and the kT/C of the 2 pF hold and 1 pF array
-* capacitors is added on top; the .noise part already holds some of the
-* sampling noise, so the sum errs high
+* ngspice has no periodic noise analysis, so each source is counted once by hand: the hold and
+* array capacitors' kT/C as sampled, and the buffer's and bias's share of a .noise run at the
+* array while tracking, split by element in model/noise.py, which leaves the switches out
 op
 let kelvin = v(kelvin)
 set kelvin = $&kelvin
-noise v(dac) vsource dec 20 1k 10g
-setplot noise2
-let buffer_uv_rms = 1e6*onoise_total
 let ktc_uv_rms = 1e6*sqrt(1.380649e-23*$kelvin*(1/2e-12 + 1/1e-12))
-let held_uv_rms = sqrt(buffer_uv_rms^2 + ktc_uv_rms^2)
-print buffer_uv_rms ktc_uv_rms held_uv_rms
+print ktc_uv_rms
+
+foreach level 0.3 0.9 1.5
+  alter vsource dc = $level
+  alter vprev dc = $level
+  noise v(dac) vsource dec 20 1k 10g 1
+  print all > noise_{$level}.txt
+end
 .endc
 .end
