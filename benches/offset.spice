@@ -12,17 +12,18 @@ vdda vdda 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 ven en 0 {vdd}
 
-* samples 0.3, 0.9, 1.5, each after the one before on the array
-vsource vsource 0 pwl(0 0.3 120n 0.3 120.1n 0.9 320n 0.9 320.1n 1.5)
+* samples 0.3, 0.9, 1.5, each after the one before on the array, the input moving as track begins
+* then a 0.3 V sample, held while the input steps 1.2 V, for the open switch's feedthrough
+vsource vsource 0 pwl(0 0.3 200n 0.3 200.1n 0.9 400n 0.9 400.1n 1.5 600n 1.5 600.1n 0.3 730n 0.3 730.1n 1.5)
 rsource vsource vin_pin 200
-vprev prev_source 0 pwl(0 1.5 120n 1.5 120.1n 0.3 320n 0.3 320.1n 0.9)
+vprev prev_source 0 pwl(0 1.5 200n 1.5 200.1n 0.3 400n 0.3 400.1n 0.9 600n 0.9 600.1n 1.5)
 
 rprev prev_source vprev 100
 
 .control
 set num_threads=1
 save v(dac) v(xdut.hold)
-tran 0.1n 600n
+tran 0.1n 800n
 
 meas tran held_0p3 find v(dac) at=198e-9
 let at_0p3_mv = 1000*(held_0p3 - 0.3)
@@ -42,7 +43,13 @@ meas tran before_1p5 find v(xdut.hold) at=499.9e-9
 meas tran after_1p5 find v(xdut.hold) at=530e-9
 let pedestal_1p5_mv = 1000*(after_1p5 - before_1p5)
 
+* feedthrough of the 1.2 V input step at 730 ns into the held node, after its pedestal
+meas tran before_step find v(xdut.hold) at=729.9e-9
+meas tran after_step find v(xdut.hold) at=798e-9
+let feedthrough_mv = 1000*(after_step - before_step)
+
 print at_0p3_mv at_0p9_mv at_1p5_mv
 print pedestal_0p3_mv pedestal_0p9_mv pedestal_1p5_mv
+print feedthrough_mv
 .endc
 .end

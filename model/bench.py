@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import fit
+from model import fit, noise
 from model.isahold_model import Parameters, held, held_noise, held_ripple, held_tone, settle, sfdr_db
 from model.runs import ROOT, Runner, RunError, printed, read_columns
 
@@ -18,6 +18,9 @@ SETTLE_EDGES = [
     {"level": 0.3, "previous": 1.5, "next": 1.5},
     {"level": 1.5, "previous": 0.3, "next": 0.9},
 ]
+
+# the buffer and bias instances of the model's noise deck
+MODEL_NOISE_BLOCKS = ("xbuf", "xbias")
 
 # short transistor tone, and the model's longer one
 SHORT_TONE = (15, 32)
@@ -52,7 +55,7 @@ def fit_parameters(runner, vdd, temperature):
     order = np.argsort(sampling["node"])
     parameters.levels = sampling["node"][order]
     for name in ("pedestal", "on_resistance", "node_capacitance", "strobe_delay", "tail", "tail_time",
-                 "feedthrough", "lag", "lag_time", "aperture"):
+                 "feedthrough", "lag", "lag_time", "aperture_rising", "aperture_falling"):
         setattr(parameters, name, sampling[name][order])
     parameters.offset = sampling["offset"]
     parameters.gain = sampling["gain"]
@@ -73,9 +76,10 @@ def fit_parameters(runner, vdd, temperature):
         unity_at = float(np.interp(level, LOOP_LEVELS, unity))
         setattr(parameters, name, fit.direction([time] + columns, [still_time] + still_columns, vdd, unity_at))
 
-    runner.run("noise", outputs=["noise.txt"])
-    _, (noise,) = read_columns(runner.folder / "noise.txt", 1, rows=1)
-    parameters.buffer_noise = float(noise[-1])
+    files = [f"noise_{level}.txt" for level in noise.LEVELS]
+    runner.run("noise", outputs=files)
+    parameters.buffer_noise = max(noise.share((runner.folder / name).read_text(), MODEL_NOISE_BLOCKS)[0]
+                                  for name in files)
 
     runner.run("supply", outputs=["supply.txt"])
     frequency, (real, imaginary) = read_columns(runner.folder / "supply.txt", 2)
@@ -122,7 +126,8 @@ def main():
     report("slew_up_v_per_us", parameters.rising.slew / 1e6)
     report("slew_down_v_per_us", parameters.falling.slew / 1e6)
     report("on_resistance_ohm", float(np.max(parameters.on_resistance)))
-    report("aperture_spread_ps", 1e12 * float(np.ptp(parameters.aperture)))
+    apertures = np.concatenate([parameters.aperture_rising, parameters.aperture_falling])
+    report("aperture_spread_ps", 1e12 * float(np.ptp(apertures)))
     for level in (0.3, 0.9, 1.5):
         tag = f"{level:.1f}".replace(".", "p")
         report(f"pedestal_{tag}_mv", 1e3 * (parameters.at("pedestal", level)))
@@ -146,6 +151,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, fit.FitError, ValueError) as error:
+    except (RunError, fit.FitError, noise.NoiseError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

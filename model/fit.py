@@ -90,7 +90,7 @@ def sampling(data, levels, first_edge, period, vdd):
 
     Each level is tracked with a 10 mV step 50 ns before its hold edge, and the input moves to the next
     level 50 ns after it, with the array following the input so that nothing is kicked. The same levels
-    are then passed by a ramp at their hold edges.
+    are then passed by a rising ramp at their hold edges, and then by a falling one.
     """
     time, source, pin, node, array, strobe = data
     results = {name: [] for name in ("pedestal", "on_resistance", "node_capacitance", "strobe_delay",
@@ -139,19 +139,21 @@ def sampling(data, levels, first_edge, period, vdd):
 
     results = {name: np.array(values) for name, values in results.items()}
 
-    # aperture: a level passed by a ramp at the hold edge, against the same level held still
-    apertures = []
-    for index, level in enumerate(levels[1:-1]):
-        edge = first_edge + (len(levels) - 2 + index) * period
-        slope = float(np.interp(edge + 1e-9, time, source) - np.interp(edge - 1e-9, time, source)) / 2e-9
-        if abs(slope) < 1e6:
-            raise FitError(f"no ramp at the hold edge of {level} V")
-        passed = float(np.interp(edge, time, source))
-        held_node = float(np.interp(edge + 49.5e-9, time, node))
-        dynamic = held_node - passed - results["pedestal"][index]
-        tau = (SOURCE_RESISTANCE + results["on_resistance"][index]) * results["node_capacitance"][index]
-        apertures.append(dynamic / slope + tau)
-    results["aperture"] = np.array(apertures)
+    # aperture: a level passed by a rising and then by a falling ramp at the hold edge, against the
+    # same level held still
+    for name, first in (("aperture_rising", len(levels) - 2), ("aperture_falling", 2 * (len(levels) - 2))):
+        apertures = []
+        for index, level in enumerate(levels[1:-1]):
+            edge = first_edge + (first + index) * period
+            slope = float(np.interp(edge + 1e-9, time, source) - np.interp(edge - 1e-9, time, source)) / 2e-9
+            if abs(slope) < 1e6 or (slope > 0) != (name == "aperture_rising"):
+                raise FitError(f"no {name.split('_')[1]} ramp at the hold edge of {level} V")
+            passed = float(np.interp(edge, time, source))
+            held_node = float(np.interp(edge + 49.5e-9, time, node))
+            dynamic = held_node - passed - results["pedestal"][index]
+            tau = (SOURCE_RESISTANCE + results["on_resistance"][index]) * results["node_capacitance"][index]
+            apertures.append(dynamic / slope + tau)
+        results[name] = np.array(apertures)
 
     slope, intercept = np.polyfit(results["node"], results["output"], 1)
     results["gain"] = float(slope)

@@ -34,7 +34,8 @@ class Parameters:
     on_resistance: np.ndarray = field(default_factory=lambda: np.full(5, 200.0))
     node_capacitance: np.ndarray = field(default_factory=lambda: np.full(5, 2.1e-12))
     strobe_delay: np.ndarray = field(default_factory=lambda: np.full(5, 5e-9))
-    aperture: np.ndarray = field(default_factory=lambda: np.zeros(5))
+    aperture_rising: np.ndarray = field(default_factory=lambda: np.zeros(5))
+    aperture_falling: np.ndarray = field(default_factory=lambda: np.zeros(5))
     tail: np.ndarray = field(default_factory=lambda: np.zeros(5))
     tail_time: np.ndarray = field(default_factory=lambda: np.full(5, 10e-9))
     feedthrough: np.ndarray = field(default_factory=lambda: np.full(5, 1e-3))
@@ -164,7 +165,8 @@ def held_tone(parameters, cycles, samples, low=0.2, high=1.6, read_at=99e-9):
     """Held outputs for a full-scale coherent tone, each read read_at after its hold edge.
 
     The hold node tracks through the level-dependent time constant, the sampling instant moves by the
-    aperture at the sampled level, and the pedestal, feedthrough and buffer gain follow.
+    aperture at the sampled level and the input's direction, and the pedestal, feedthrough and buffer
+    gain follow.
     """
     frequency = cycles / (samples * PERIOD)
     middle, amplitude = (high + low) / 2, (high - low) / 2
@@ -180,7 +182,9 @@ def held_tone(parameters, cycles, samples, low=0.2, high=1.6, read_at=99e-9):
 
     # the switch opens later or earlier with the level, so the input's slope at the edge counts
     slopes = 2 * np.pi * frequency * amplitude * np.cos(2 * np.pi * frequency * edges[1:])
-    nodes = nodes + slopes * np.interp(nodes, parameters.levels, parameters.aperture)
+    aperture = np.where(slopes > 0, np.interp(nodes, parameters.levels, parameters.aperture_rising),
+                        np.interp(nodes, parameters.levels, parameters.aperture_falling))
+    nodes = nodes + slopes * aperture
 
     # feedthrough of the input's move over the hold phase
     moved = np.array([source(edge + read_at) - source(edge) for edge in edges[1:]])

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from model import noise
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -268,9 +270,15 @@ def test_psr_failed_phase_fails(tmp_path):
 def test_offset_known_answer(tmp_path):
     run = simulate(tmp_path, "offset")
     expected = {"at_0p3_mv": 2.0, "at_0p9_mv": -3.0, "at_1p5_mv": 5.0,
-                "pedestal_0p3_mv": -1.0, "pedestal_0p9_mv": -2.5, "pedestal_1p5_mv": -4.0}
+                "pedestal_0p3_mv": -1.0, "pedestal_0p9_mv": -2.5, "pedestal_1p5_mv": -4.0,
+                "feedthrough_mv": 0.2}
     for name, value in expected.items():
         assert run[name] == pytest.approx(value, abs=0.01), name
+
+
+def test_offset_feedthrough_sign(tmp_path):
+    run = simulate(tmp_path, "offset", params={"through": "-0.4m"})
+    assert run["feedthrough_mv"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_offset_missing_hold_fails(tmp_path):
@@ -285,7 +293,12 @@ def test_offset_missing_array_fails(tmp_path):
 
 def test_offset_truncated_run_fails(tmp_path):
     run = simulate(tmp_path, "offset", abort="time > 450n")
-    assert_failed(run, "at_1p5_mv", "pedestal_1p5_mv")
+    assert_failed(run, "at_1p5_mv", "pedestal_1p5_mv", "feedthrough_mv")
+
+
+def test_offset_run_cut_before_the_feedthrough_fails(tmp_path):
+    run = simulate(tmp_path, "offset", abort="time > 760n")
+    assert_failed(run, "feedthrough_mv")
 
 
 # wake
@@ -387,24 +400,37 @@ def test_average_truncated_run_fails(tmp_path, bench, figure, stop):
 
 # noise
 
-def test_noise_known_answer(tmp_path):
-    run = simulate(tmp_path, "noise")
+def noise_figures(tmp_path, run):
+    """The noise bench's post-processing on a case run's folder."""
+    (tmp_path / "run.log").write_text(run.log)
+    return noise.bench(tmp_path)
+
+
+@pytest.mark.parametrize("rbuffer, share", [("10k", 0.5), ("2.5k", 0.8)], ids=["half", "most"])
+def test_noise_known_answer(tmp_path, rbuffer, share):
+    run = simulate(tmp_path, "noise", params={"rbuffer": rbuffer})
+    assert run.returncode == 0, run.log[-2000:]
     kelvin = 85 + 273.15
-    buffer = 1e6 * math.sqrt(BOLTZMANN * kelvin / 2e-12)
     ktc = 1e6 * math.sqrt(BOLTZMANN * kelvin * (1 / 2e-12 + 1 / 1e-12))
-    assert run["buffer_uv_rms"] == pytest.approx(buffer, rel=0.002)
     assert run["ktc_uv_rms"] == pytest.approx(ktc, rel=1e-4)
-    assert run["held_uv_rms"] == pytest.approx(math.hypot(buffer, ktc), rel=0.002)
+    figures = noise_figures(tmp_path, run)
+    buffer = 1e6 * math.sqrt(share * BOLTZMANN * kelvin / 2e-12)
+    for level in ("0p3", "0p9", "1p5"):
+        assert figures[f"total_{level}_uv_rms"] == pytest.approx(1e6 * math.sqrt(BOLTZMANN * kelvin / 2e-12), rel=0.003)
+        assert figures[f"buffer_{level}_uv_rms"] == pytest.approx(buffer, rel=0.003)
+    assert figures["held_uv_rms"] == pytest.approx(math.hypot(buffer, ktc), rel=0.003)
 
 
 def test_noise_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "noise", rename={"dac": "output"})
-    assert_failed(run, "buffer_uv_rms", "held_uv_rms")
+    with pytest.raises(noise.NoiseError):
+        noise_figures(tmp_path, run)
 
 
 def test_noise_missing_input_fails(tmp_path):
     run = simulate(tmp_path, "noise", rename={"vsource": "vinput"})
-    assert_failed(run, "buffer_uv_rms", "held_uv_rms")
+    with pytest.raises(noise.NoiseError):
+        noise_figures(tmp_path, run)
 
 
 # gm

@@ -243,14 +243,37 @@ def test_kick_fit_fails_without_a_strobe():
         fit.direction(flat, still, 1.8, 28e6)
 
 
-def test_aperture_that_moves_with_level_gives_its_second_harmonic():
+@pytest.mark.parametrize("direction", ["aperture_rising", "aperture_falling"])
+def test_aperture_that_moves_with_level_gives_its_second_harmonic(direction):
     parameters = Parameters()
     parameters.on_resistance = np.zeros(5)
     parameters.node_capacitance = np.full(5, 1e-12)
     parameters.feedthrough = np.zeros(5)
     spread = 0.5e-9
-    parameters.aperture = spread * (parameters.levels - 0.9) / 0.7
+    moving = spread * (parameters.levels - 0.9) / 0.7
+    parameters.aperture_rising = moving
+    parameters.aperture_falling = moving
     cycles, samples = 31, 64
     omega = 2 * np.pi * cycles / (samples * 200e-9)
     expected = 20 * np.log10(2 / (spread * omega))
     assert sfdr_db(held_tone(parameters, cycles, samples)) == pytest.approx(expected, abs=0.3)
+
+    # the same spread on one direction only acts on half the samples
+    setattr(parameters, direction, np.zeros(5))
+    one_side = sfdr_db(held_tone(parameters, cycles, samples))
+    assert expected + 2 < one_side < expected + 12
+
+
+def test_aperture_is_taken_by_the_input_direction():
+    parameters = Parameters()
+    parameters.on_resistance = np.zeros(5)
+    parameters.node_capacitance = np.full(5, 1e-12)
+    parameters.feedthrough = np.zeros(5)
+    reference = held_tone(parameters, 31, 64)
+    parameters.aperture_rising = np.full(5, 1e-9)
+    late = held_tone(parameters, 31, 64) - reference
+    frequency = 31 / (64 * 200e-9)
+    edges = 100e-9 + 200e-9 * np.arange(1, 65)
+    slopes = 2 * np.pi * frequency * 0.7 * np.cos(2 * np.pi * frequency * edges)
+    assert np.all(late[slopes > 0] > 0)
+    assert np.allclose(late[slopes < 0], 0, atol=1e-12)

@@ -1,12 +1,15 @@
 offset known held errors and pedestals
 .param off_low=2m off_mid=-3m off_high=5m
 .param ped_low=-1m ped_mid=-2.5m ped_high=-4m
+.param through=0.2m
 
-* hold node tracks each sample and steps by its pedestal at the hold edge
+* hold node tracks each sample and steps by its pedestal at the hold edge, and the last held
+* sample moves by the feedthrough of the input's step
 .subckt core
 vhold hold 0 pwl(0 0.3 100.05n 0.3 100.5n {0.3+ped_low} 200n {0.3+ped_low}
 + 205n 0.9 300.05n 0.9 300.5n {0.9+ped_mid} 400n {0.9+ped_mid}
-+ 405n 1.5 500.05n 1.5 500.5n {1.5+ped_high} 600n {1.5+ped_high})
++ 405n 1.5 500.05n 1.5 500.5n {1.5+ped_high} 600n {1.5+ped_high}
++ 605n 0.3 700.05n 0.3 700.5n {0.3+ped_low} 730n {0.3+ped_low} 731n {0.3+ped_low+through} 800n {0.3+ped_low+through})
 rhold hold 0 1meg
 .ends core
 xdut core
@@ -14,6 +17,6 @@ xdut core
 * array takes each held value, and the sample before while tracking
 vdac dac 0 pwl(0 1.5 100.05n 1.5 110n {0.3+off_low} 200n {0.3+off_low}
 + 205n 0.3 300.05n 0.3 310n {0.9+off_mid} 400n {0.9+off_mid}
-+ 405n 0.9 500.05n 0.9 510n {1.5+off_high} 600n {1.5+off_high})
++ 405n 0.9 500.05n 0.9 510n {1.5+off_high} 600n {1.5+off_high} 605n 1.5 800n 1.5)
 rdac dac 0 1meg
 .end
