@@ -1,4 +1,5 @@
 import os
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -34,14 +35,16 @@ def environment(name):
     return value
 
 
-def settle_deck():
-    """The settle bench itself, with signoff's cells in place of the project's includes."""
+def bench_deck(name, *extra):
+    """A bench deck with signoff's cells in place of the project's includes, and extra control lines."""
     lines = []
-    for line in (ROOT / "benches/settle.spice").read_text().splitlines():
+    for line in (ROOT / f"benches/{name}.spice").read_text().splitlines():
         if line.lower().startswith(".include"):
-            if "isahold.spice" in line:
+            if "isahold.spice" in line or "buffer.spice" in line:
                 lines += [".include @HEADER@", ".include @NETLIST@", ".include @LEVELS@"]
             continue
+        if line.lower().startswith(".endc"):
+            lines += extra
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -57,8 +60,10 @@ def fit_parameters(runner, vdd, temperature):
     for name in ("pedestal", "on_resistance", "node_capacitance", "strobe_delay", "tail", "tail_time",
                  "feedthrough", "lag", "lag_time", "aperture_rising", "aperture_falling"):
         setattr(parameters, name, sampling[name][order])
-    parameters.offset = sampling["offset"]
-    parameters.gain = sampling["gain"]
+
+    runner.run("static", bench_deck("static", "wrdata static.txt error"), outputs=["static.txt"])
+    level, (error,) = read_columns(runner.folder / "static.txt", 1)
+    parameters.static_levels, parameters.static_error = level, error
 
     runner.run("loop", outputs=[f"loop_{index}" for index in range(len(LOOP_LEVELS))])
     unity, gains = [], []
@@ -118,7 +123,7 @@ def main():
     # settling, model against transistors
     model_ns = max(1e9 * settle(parameters, edge["level"], edge["previous"], edge["next"])
                    for edge in SETTLE_EDGES)
-    output = runner.run("settle", settle_deck())
+    output = runner.run("settle", bench_deck("settle"))
     transistor_ns = printed(output, "settle_ns")
 
     report("unity_gain_mhz", loop["unity"][1] / 1e6)
@@ -140,6 +145,14 @@ def main():
 
     cycles, samples = LONG_TONE
     report("sfdr_db", sfdr_db(held_tone(parameters, cycles, samples)))
+
+    # the same tone with the buffer's static error held flat, and with the sampling instant fixed,
+    # to tell the switch's share from the buffer's
+    flat = replace(parameters, static_error=np.full_like(parameters.static_error, np.mean(parameters.static_error)))
+    report("sfdr_sampling_db", sfdr_db(held_tone(flat, cycles, samples)))
+    fixed = replace(parameters, aperture_rising=np.zeros_like(parameters.aperture_rising),
+                    aperture_falling=np.zeros_like(parameters.aperture_falling))
+    report("sfdr_fixed_instant_db", sfdr_db(held_tone(fixed, cycles, samples)))
     if corner == "tt":
         cycles, samples = SHORT_TONE
         report("model_short_sfdr_db", sfdr_db(held_tone(parameters, cycles, samples)))

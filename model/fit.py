@@ -155,9 +155,6 @@ def sampling(data, levels, first_edge, period, vdd):
             apertures.append(dynamic / slope + tau)
         results[name] = np.array(apertures)
 
-    slope, intercept = np.polyfit(results["node"], results["output"], 1)
-    results["gain"] = float(slope)
-    results["offset"] = float(intercept)
     return results
 
 

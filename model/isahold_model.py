@@ -42,9 +42,9 @@ class Parameters:
     lag: np.ndarray = field(default_factory=lambda: np.zeros(5))
     lag_time: np.ndarray = field(default_factory=lambda: np.full(5, 20e-9))
 
-    # buffer
-    offset: float = 0.0
-    gain: float = 1.0
+    # buffer, its static error (output minus input) against level
+    static_levels: np.ndarray = field(default_factory=lambda: np.array([0.2, 1.6]))
+    static_error: np.ndarray = field(default_factory=lambda: np.zeros(2))
     unity_gain_hz: np.ndarray = field(default_factory=lambda: np.full(5, 30e6))
     rising: Direction = field(default_factory=Direction)
     falling: Direction = field(default_factory=Direction)
@@ -58,9 +58,9 @@ class Parameters:
 # held value
 
 def held(parameters, level):
-    """Static output for a sample of level: pedestal on the hold node, then the buffer's offset and gain."""
+    """Static output for a sample of level: pedestal on the hold node, then the buffer's static error."""
     node = level + np.interp(level, parameters.levels, parameters.pedestal)
-    return parameters.offset + parameters.gain * node
+    return node + np.interp(node, parameters.static_levels, parameters.static_error)
 
 
 # settling after the dac kick
@@ -165,8 +165,8 @@ def held_tone(parameters, cycles, samples, low=0.2, high=1.6, read_at=99e-9):
     """Held outputs for a full-scale coherent tone, each read read_at after its hold edge.
 
     The hold node tracks through the level-dependent time constant, the sampling instant moves by the
-    aperture at the sampled level and the input's direction, and the pedestal, feedthrough and buffer
-    gain follow.
+    aperture at the sampled level and the input's direction, and the pedestal, feedthrough and the
+    buffer's static error follow.
     """
     frequency = cycles / (samples * PERIOD)
     middle, amplitude = (high + low) / 2, (high - low) / 2

@@ -433,6 +433,31 @@ def test_noise_missing_input_fails(tmp_path):
         noise_figures(tmp_path, run)
 
 
+# static error
+
+@pytest.mark.parametrize("bow", [1e-3, -2e-3], ids=["up", "down"])
+def test_static_error_known_bow(tmp_path, bow):
+    run = simulate(tmp_path, "static", params={"bow": bow})
+
+    # the best line through a parabola sampled every 20 mV over 0.2 to 1.6 V is flat at its mean
+    squares = [(0.02 * k - 0.7) ** 2 for k in range(71)]
+    mean = sum(squares) / len(squares)
+    assert run["static_error_mv"] == pytest.approx(1e3 * abs(bow) * (0.49 - mean), rel=0.005)
+    assert run["gain_error_pct"] == pytest.approx(0.2, abs=0.002)
+    assert run["offset_0p9_mv"] == pytest.approx(-3 + 1e3 * bow * mean, abs=0.01)
+
+
+def test_static_error_of_a_straight_line_is_zero(tmp_path):
+    run = simulate(tmp_path, "static", params={"bow": 0, "tilt": "5m"})
+    assert run["static_error_mv"] == pytest.approx(0, abs=1e-4)
+    assert run["error_span_mv"] == pytest.approx(7, rel=0.01)
+
+
+def test_static_error_missing_output_fails(tmp_path):
+    run = simulate(tmp_path, "static", rename={"out": "output"})
+    assert_failed(run, "static_error_mv")
+
+
 # gm
 
 def unity_gain_mhz(gm, resistance=1e6, capacitance=4e-12):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from model.isahold_model import (BAND, Direction, Parameters, kick, settle_time, sfdr_db,  # noqa: E402
+from model.isahold_model import (BAND, Direction, Parameters, held, kick, settle_time, sfdr_db,  # noqa: E402
                                  held_tone)
 from model.runs import RunError, printed, read_columns  # noqa: E402
 
@@ -277,3 +277,16 @@ def test_aperture_is_taken_by_the_input_direction():
     slopes = 2 * np.pi * frequency * 0.7 * np.cos(2 * np.pi * frequency * edges)
     assert np.all(late[slopes > 0] > 0)
     assert np.allclose(late[slopes < 0], 0, atol=1e-12)
+
+
+@pytest.mark.parametrize("bow", [0.01, -0.01], ids=["up", "down"])
+def test_static_error_that_bows_gives_its_second_harmonic(bow):
+    parameters = Parameters()
+    parameters.on_resistance = np.zeros(5)
+    parameters.node_capacitance = np.full(5, 1e-12)
+    parameters.feedthrough = np.zeros(5)
+    parameters.static_levels = np.linspace(0.1, 1.7, 161)
+    parameters.static_error = 2e-3 + bow * (parameters.static_levels - 0.9) ** 2
+    expected = 20 * np.log10(2 / (abs(bow) * 0.7))
+    assert sfdr_db(held_tone(parameters, 31, 64)) == pytest.approx(expected, abs=0.3)
+    assert held(parameters, 0.9) == pytest.approx(0.9 + 2e-3)
