@@ -11,11 +11,12 @@ The measurement of every bench is the .control block of its deck in benches/. te
 | function | ready time, largest held error over the staircase | largest error at the first and at the last sample | late ready, no ready, no array node, run stopped at 2.35 us |
 | settle | last 0.5 mV crossing of an exponential recovery, also with an undershoot tail, the history figure and the gap between the array and the output | slower edge falling and rising, larger gap after the low and after the high sample | array that never moves, no array node, no output node, run stopped at 550 ns |
 | psr | gain of a 10 MHz high pass at 10 MHz and its worst, twice the fitted first harmonic of a sine over eight phases at each level, its phase at three offsets, and the fit residual with a second harmonic added | largest ripple at 0.3 V and at 1.5 V | no array node, no output node, operating point failing at one phase |
-| offset | signed held error and pedestal at each level | | no hold node, no array node, run stopped at 450 ns |
+| offset | signed held error and pedestal at each level, feedthrough of the input's step in hold in both signs | | no hold node, no array node, run stopped at 450 ns and at 760 ns |
 | wake | ready time and held error at the first hold after ready, for the cold wake and for the wake after a sleep | slower wake first and second, larger error after the second wake | ready at 1.95 us, no ready, no second ready, no array node |
 | sleep | average of leakage and clock current with a burst before the window | | no supply source, run stopped at 1.5 us |
 | power | average power with a burst before the window | | late ready, no ready, no supply source, run stopped at 2.2 us |
-| noise | kT/C of an RC at 85 C and the added capacitor kT/C | | no output node, no input source |
+| noise | kT/C of an RC at 85 C, the added capacitor kT/C, and the buffer's share of it at a half and at four fifths of the node's conductance | worst of the three levels at 0.3 V and at 1.5 V (tests/test_noise_split.py) | no output node, no input source, a level's file missing, no kT/C in the log, a garbled or missing total, elements that do not add up to it, no element of the buffer |
+| static | residual of a parabola from its best line, bowed up and down, with a tilt and an offset, and of a straight line | | no output node |
 | gm | bandwidth at 0.9, 0.2 and 1.6 V and the spread | spread largest at 0.2 V and at 1.6 V | no crossover at 0.2 V, no output node |
 | startup | settling after the ramp and after release, ramp settled early | ramp slower and release slower | bias left off after the ramp, no sense source |
 | stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range, bias-loop margin below unity and dc gain of a positive feedback loop at half and a quarter gain and with a resonant peak | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop, no bias node |
@@ -25,6 +26,8 @@ The synthetic loops of gm and stability are ideal transconductors into R/C, so T
 
 ## ngspice behaviour
 
+The noise bench's split by element is the post-processing in model/noise.py, run by signoff after each noise run (`post` in signoff/isahold.toml) and by the model on its own noise deck. Its own tests, tests/test_noise_split.py, feed it listings of known elements.
+
 These were seen with ngspice 45 in the test runs.
 
 - A vector made with let belongs to the plot that is current at the time. Each analysis makes a new current plot, and a name is looked up only in the current plot and in const. A vector made before the first analysis sits in const and is always found.
@@ -33,5 +36,6 @@ These were seen with ngspice 45 in the test runs.
 - meas avg over a window that runs past the end of the data averages what there is and does not fail.
 - The control block goes on after a failed transient. ngspice exited 1 after a stopped run in the single-transient decks but 0 in the psr phase loop, so the exit code is not a check.
 - `$&name` gives six significant digits, which is 10 uV at 1.5 V.
+- A noise analysis with a summary count (`noise v(dac) vsource dec 20 1k 10g 1`) adds every element's integrated noise to its integrated plot, each MOS as `onoise_total.m.PATH` and each resistor as `onoise_total_rPATH`, with their inner sources (`.id`, `.1overf`, `_thermal` and others) listed beside them. `print all` writes them out. In a file name `{$level}` expands the variable where `$level.txt` is read as a variable named `level.txt`.
 
 Several figures are already safe when their input is missing, because the figure is then undefined and its whole print line prints nothing. This holds for settle with no array node or a stopped run, wake with no ready or no array node, offset with no hold or no array node, noise, and the psr ripple with no array node. Startup echoes its figures, and with no sense source it prints "settle_ns = " with no number, which reads as a missing figure.
