@@ -1,4 +1,5 @@
-* buffer static error against level, deviation from its best straight line
+* buffer static error against level, deviation from its best straight line, and a full-scale tone
+* through it in model/static.py
 .include $ROOT/cells/buffer.spice
 .include $ROOT/benches/dac_load.spice
 .include $ROOT/cells/bias.spice
@@ -38,5 +39,6 @@ let error_span_mv = 1000*(vecmax(error) - vecmin(error))
 let gain_error_pct = 100*slope
 let offset_0p9_mv = 1000*(error_mean + slope*(0.9 - level_mean))
 print static_error_mv error_span_mv gain_error_pct offset_0p9_mv
+wrdata static.txt error
 .endc
 .end
