@@ -22,7 +22,9 @@ rprev prev_source vprev 100
 set num_threads=1
 save v(dac) v(ready) v(en)
 save v(xdut.xcore.nbias)
-tran 0.2n 6.45u
+
+* a 0.5 ns step limit, because the 0.2 ns output step would otherwise bound every step of the 6.45 us run
+tran 0.2n 6.45u 0 0.5n
 
 * each wake, from en rising to ready, and the first hold that ends after ready against one a microsecond later
 let ready_ns = -1

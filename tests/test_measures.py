@@ -261,7 +261,7 @@ def test_psr_missing_output_fails(tmp_path):
 
 
 def test_psr_failed_phase_fails(tmp_path):
-    run = simulate(tmp_path, "psr", abort="abs(ripple_phase - 90) < 1")
+    run = simulate(tmp_path, "psr", abort="time == 0 && v(vddm) > 1.8249")
     assert_failed(run, "ripple_0p3_mvpp", "ripple_0p9_mvpp", "ripple_1p5_mvpp", "held_ripple_mvpp")
 
 
