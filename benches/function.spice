@@ -27,8 +27,10 @@ rprev prev_source vprev 100
 
 .control
 set num_threads=1
-save v(dac) v(ready) v(vout) v(strobe)
-tran 0.2n 3.2u
+save v(dac) v(ready)
+
+* a 0.5 ns step limit, because the 0.2 ns output step would otherwise bound every step of the run
+tran 0.2n 3.2u 0 0.5n
 
 let ready_at = 1
 meas tran ready_at when v(ready)=0.85 rise=1
