@@ -3,47 +3,47 @@
 .include $ROOT/benches/dac_load.spice
 .include $ROOT/cells/bias.spice
 
-.param vcm=0.9 sw=0
-
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 xen en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbias pbias nbias nbias bias_en vdd 0 bias
 
-* hold node
-vin src 0 {vcm}
+* hold node, and the array's previous level from the same source so the sweep alters one source
+vin src 0 0.9
 rin src inp 200
 xhold inp 0 hold_cap
 
 xbuf inp inn out gmctl gmctl pbias nbias bias_en vdd 0 buffer
 
 * loop probe between out and inn
-vprobe out inn dc 0 ac {1-sw}
-iprobe 0 inn dc 0 ac {sw}
+vprobe out inn dc 0 ac 1
+iprobe 0 inn dc 0 ac 0
 
 * dac switch closed
 vstrobe strobe_src 0 {vdd}
 xstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-vprev prev_src 0 {vcm}
-rprev prev_src vprev 1k
+rprev src vprev 1k
 xdac out dac strobe vprev vdd 0 dac_load
 
 .control
 set num_threads=1
-save out inn
+
+* the plain newton attempt never converges here, so every operating point goes straight to gmin stepping
+option noopiter klu
+save out vprobe#branch
 let points = 15
 let ugb = 0*vector(points)
 let k = 0
 while k lt points
   let cm = 0.2 + 0.1*k
   set cmval = "$&cm"
-  alterparam vcm = $cmval
-  alterparam sw = 0
-  reset
+  alter vin dc = $cmval
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
   ac dec 40 1e4 1e9
   set plot_v = $curplot
-  alterparam sw = 1
-  reset
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
   ac dec 40 1e4 1e9
   let v1 = {$plot_v}.v(out)
   let i1 = -{$plot_v}.i(vprobe)

@@ -22,7 +22,7 @@ The measurement of every bench is the .control block of its deck in benches/. te
 | stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range, bias-loop margin below unity and dc gain of a positive feedback loop at half and a quarter gain and with a resonant peak | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop, no bias node |
 | stress | largest pair voltage and junction forward bias, gate to hold, gate to body, boost, first boost after each wake, largest pair over the sleep entry, signed strobe margin | largest pair and largest junction in the first and in the last entry of each list, strobe margin smaller at the high and at the low level, a larger spike just outside the sleep window on either side | strobe that never closes, an inner switch net or a well port that is not there |
 
-The synthetic loops of gm and stability are ideal transconductors into R/C, so Tian's probe returns their exact loop gain. A gm-loop point whose gain stays below unity is left out by the deck, and a case checks that too.
+The synthetic loops of gm and stability are ideal transconductors into R/C, so Tian's probe returns their exact loop gain. Their gains and poles follow the voltage of the common-mode source and of the strobe source through B-sources, and the psr case reads the ripple's phase from the supply itself, so a deck that fails to alter a source prints wrong figures. A gm-loop point whose gain stays below unity is left out by the deck, and a case checks that too.
 
 ## ngspice behaviour
 
@@ -37,5 +37,8 @@ These were seen with ngspice 45 in the test runs.
 - The control block goes on after a failed transient. ngspice exited 1 after a stopped run in the single-transient decks but 0 in the psr phase loop, so the exit code is not a check.
 - `$&name` gives six significant digits, which is 10 uV at 1.5 V.
 - A noise analysis with a summary count (`noise v(dac) vsource dec 20 1k 10g 1`) adds every element's integrated noise to its integrated plot, each MOS as `onoise_total.m.PATH` and each resistor as `onoise_total_rPATH`, with their inner sources (`.id`, `.1overf`, `_thermal` and others) listed beside them. `print all` writes them out. In a file name `{$level}` expands the variable where `$level.txt` is read as a variable named `level.txt`.
+- reset drops the save list, so a deck that resets saves every node from then on.
+- alter changes a source's dc value, its acmag and a whole vector such as sin or pulse (`alter @vddm[sin] = [ 1.8 25m 10meg 0 0 45 ]`), and the next analysis uses it without a reset. `@vstrobe[dc]` reads a value back.
+- Every ac and tran solves its operating point from the start, whether or not the circuit was reset. With `option keepopinfo` each ac leaves that operating point in a plot of its own, which `setplot previous` reaches from the ac plot.
 
 Several figures are already safe when their input is missing, because the figure is then undefined and its whole print line prints nothing. This holds for settle with no array node or a stopped run, wake with no ready or no array node, offset with no hold or no array node, noise, and the psr ripple with no array node. Startup echoes its figures, and with no sense source it prints "settle_ns = " with no number, which reads as a missing figure.
