@@ -37,9 +37,7 @@ set num_threads=1
 save v(vdd) v(vin) v(hold) v(strobe) v(xdut.gate) v(xdut.top) v(bottom) v(well)
 + v(xdut.pass_gate) v(xdut.pair_mid) v(xdut.charge_supply) v(start_stack) v(discharge) v(xdut.gate_sense)
 + v(xdut.cascode_gate)
-
-* a 30 ps step limit keeps every peak within 0.3 mV of a 20 ps run; at 50 ps the junction peak reads 3 mV low
-tran 20p 2800n 0 30p
+tran 20p 2800n
 
 let supply = v(vdd)
 let vin = v(vin)
