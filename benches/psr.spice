@@ -33,9 +33,8 @@ let ac_worst_db = vecmax(rejection)
 print ac_10mhz_db ac_worst_db
 
 * held values over eight ripple phases
-* the clock and the ripple are altered in place, because reset would rebuild the whole core for every phase
-* a 0.5 ns step limit with a tighter truncation tolerance still resolves the hold edges, and holds the
-* ripple figures within 0.2% of runs at 0.1 ns for a third of the time
+* the clock and the ripple are altered in place, because reset rebuilds the core and drops the save list
+* a 0.5 ns step limit with trtol=2 gives the ripple of a 0.1 ns limit within 0.2% in a third of the time
 setplot const
 let supply = @vddm[dc]
 alter @vclk[pulse] = [ 0 $&supply 0 100p 100p 99.9n 200n ]
