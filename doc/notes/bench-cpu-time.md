@@ -1,10 +1,10 @@
 # Sign-off benches too slow for CI
 
-A whole `.ci/run` took 247 to 276 CPU minutes on the slower machine of the CPU time table, against the 120 minutes that CI allows on a machine that may have 2 cores. Most of it was spent in five decks, in two ways.
+A whole `.ci/run` took 247 to 276 CPU minutes on the slower machine of the CPU time table, against the 120 minutes that CI allows on a machine that may have 2 cores. Much of it was spent in a few decks, in two ways.
 
 The small-signal decks (stability, gm) stepped common mode, the DAC switch and the probe excitation with `alterparam` and `reset`. A reset rebuilds the whole circuit from the expanded deck. The stability deck did it 89 times a run, and the rebuilds took about half of the run. A reset also drops the save list, so after the first one every node of the extracted buffers was kept for every run.
 
-The transient decks (psr, wake, function, stress) gave no step limit, so ngspice took the output step as its limit. The psr deck's eight 600 ns runs each took 6061 points at its 0.1 ns output step, and the wake deck took 35887 points over 6.45 us. The truncation error alone would have allowed far longer steps between the clock edges.
+The transient decks gave no step limit, so ngspice took the output step as its limit. The psr deck's eight 600 ns runs each took 6061 points at its 0.1 ns output step, and the wake deck took 35887 points over 6.45 us. The truncation error alone would have allowed far longer steps between the clock edges.
 
 ## Changes
 
@@ -13,6 +13,20 @@ The stability and gm decks drive both buffers and both arrays from one common-mo
 The psr deck sets the clock and the ripple's phase with alter (`alter @vddm[sin] = [ ... ]`). Its transients run with a 0.5 ns step limit and `trtol=2`. Wake and function run with a 0.5 ns limit, where the sequencer's d_cosim already holds trtol at 1. The stress deck keeps its 20 ps limit, because its figures are peaks and a longer limit reads the junction forward bias low at ff.
 
 The synthetic stability, gm and psr cases were rebuilt around the altered sources. Their gains and poles follow the common-mode and strobe sources through B-sources, and the psr case reads the ripple's phase from the supply, so a deck that fails to alter a source prints wrong figures and the tests fail.
+
+## Result
+
+Every figure that the changed benches print is unchanged at tt within these bounds: phase margins within 0.0001 deg at all five supply and temperature points, held ripple within 0.12% and its phase within 0.2 deg, ready times within 0.02 ns, held errors within 2 uV. At ss and ff the rows agree with the datasheet's figures. The table gives CPU seconds (user and system) of one `signoff sim signoff/isahold.toml BENCH --corner tt -j 1` for the deck on main and for the new deck, run side by side on a loaded machine, so both saw the same load. Each includes the extraction of the drawn blocks.
+
+| bench | runs at one corner | before (s) | after (s) |
+|---|---|---|---|
+| stability | 5 | 730 | 260 |
+| psr | 1 | 225 | 122 |
+| wake | 1 | 236 | 128 |
+| function | 1 | 125 | 64 |
+| gm | 1 | 18 | 11 |
+
+On the same machine with less load, a stability run took 73 to 106 s before and 39 to 45 s with alter alone, psr 113 s and 48 s, wake 136 s and 78 s, function 73 s and 38 s, gm 12 s and 6 s.
 
 ## Attempts
 
