@@ -14,7 +14,7 @@ xdn ncas vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xdp pcas vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * fold bias, one 5 uA unit into a degenerated diode
-* xrfb is 9.2 times xrdl and xrdr for the 46 uA fold sources, so the fold current stays as undegenerated
+* xrfb is 9.2 times xrdl and xrdr, the current ratio, so the fold sources still copy the diode
 xfb1 nfold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xfb2 nfold nfold fold_d vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrfb fold_d vss vss sky130_fd_pr__res_high_po w=1 l=62
@@ -38,7 +38,7 @@ xn2 cp inp ntail_s vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=3
 * half while leaving the p pair in saturation at 0.2 v at ff
 * top mirror gm/id 10 (low cm) to 6.4 (high cm) at l=1.67, 53 um2, standard threshold for its lower vth mismatch
 * its width stays at 32 um, because the gate area on the mirror node costs buffer phase margin
-* cascodes gm/id 11 to 17 at l=0.5
+* cascodes gm/id 11 to 17 at l=0.5 except xncr
 xfl cnl nfold fold_l vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xfr cn nfold fold_r vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xrdl fold_l vss vss sky130_fd_pr__res_high_po w=2 l=12.4
