@@ -63,7 +63,7 @@ Extracted buffer (capacitance only), with the switch and hold capacitor extracte
 | mirror pole (MHz, times ugb) | 252, 11.3 | 301, 17.4 | 257, 8.9 |
 | gm loop phase margin (deg) | 57.1 | 60.1 | 55.1 |
 | gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
-| settling, hold edge to 0.5 mV (ns) | 53.9 | 54.8 | 53.0 |
+| settling, hold edge to 0.5 mV (ns) | 68.9 | 50.5 | 33.8 |
 | held ripple for 50 mVpp at 10 MHz (mVpp) | 3.41 | 4.27 | 5.27 |
 | held noise, .noise estimate with kT/C (uV rms) | 240 | 225 | 272 |
 
@@ -78,8 +78,8 @@ The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and fal
 ## Open items
 
 - The offset sigma at 1.5 V (3.1 mV) sits at the 3 mV budget, and the top mirror still gives most of it.
-- The DAC history figure at ff (0.47 mV against 0.5 mV) has the least room of the project's rows, and its cause is the gm loop. At 0.9 V gmctl sits near the clamp. After a track step down from 1.5 V it comes back to the clamp slowly, and its drift during hold moves the N pair's gate charge, which sits on the hold node. Before the noise changes the figure was 0.45 mV at tt and 0.38 mV at ff, and it is now 0.22 mV at tt. The bias filter adds about 0.03 mV of it at ff, which a scratch copy of the settle deck without the filter resistors showed (0.44 mV). A faster return of gmctl to the clamp would widen this margin.
+- The DAC history figure (0.40 mV at tt and ff against 0.5 mV) has the least room of the project's rows, and its cause is the gm loop. At 0.9 V gmctl sits near the clamp. After a track step down from 1.5 V it comes back to the clamp slowly, and its drift during hold moves the N pair's gate charge, which sits on the hold node. Before the noise changes the figure was 0.45 mV at tt and 0.38 mV at ff. A faster return of gmctl to the clamp would widen this margin.
 - The non-dominant pole by the -135 deg measure is 3.0 times the unity-gain frequency at ff, at the 3 fu target, and 3.9 and 5.4 times at tt and ss.
 - The unity-gain bandwidth at tt is 22.3 MHz against 40 MHz in the budget, lower than before the noise changes (27.4 MHz) because the Miller capacitors grew by a fifth.
-- The held noise estimate (240 uV at tt, 272 uV at ff) is above the 200 uV stretch row. The worst level is 0.3 V, where the DAC switch passes most of the output's noise above the unity-gain frequency. The output branch's cascode, the top mirror, the fold sources with their resistors and the P pair each give 60 to 130 uV there (Held noise above the stretch row).
+- The held noise estimate (240 uV at tt, 272 uV at ff) is above the 200 uV stretch row. The worst level is 0.3 V, where the DAC switch passes most of the output's noise above the unity-gain frequency. The output branch's cascode, the top mirror, the fold sources with their resistors and the P pair each give 44 to 119 uV there at tt (Held noise above the stretch row).
 - The output stage draws up to 185 uA at tt against its 150 uA budget.

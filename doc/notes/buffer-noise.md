@@ -16,7 +16,7 @@ The cascode's share does not fall with the loop. The Miller capacitors hold the 
 | input stage | xncr 30 / 0.3 (was 10 / 0.5) | more gm and less source capacitance, so less noise at cn |
 | output stage | Miller capacitors 0.62 pF each (was 0.52 pF) | smaller ratio of the cn capacitance to the Miller capacitance, and less bandwidth |
 
-A 100 kohm and 1 pF filter on pbias and nbias in the bias cell was built and dropped. On the extracted buffer it lowered the buffer share at 0.9 V at ff from 252 to 227 uV but the worst level (0.3 V) by only 1.5 uV, and it held the bias start-up to 1763 to 1784 ns at tt, ss and ff (1810 ns at ff, 1.89 V and 0 C) against the 1000 ns row. It also raised the DAC history figure at ff from 0.44 to 0.47 mV.
+A 100 kohm and 1 pF filter on pbias and nbias in the bias cell was built and dropped. On the extracted buffer it lowered the buffer share at 0.9 V at ff from 252 to 227 uV but the worst level (0.3 V) by only 1.5 uV, and it held the bias start-up to 1763 to 1784 ns at tt, ss and ff (1810 ns at ff, 1.89 V and 0 C) against the 1000 ns row. With the filter the DAC history figure at ff was 0.47 mV, against 0.40 mV without it.
 
 The fold degeneration (about 0.1 V at tt) stays within the room that the P pair leaves at 0.2 V. Raising ncas with it, which a larger resistor needs, cut the P pair's gm at 0.2 V at ff from 0.208 to 0.158 mS, so ncas is unchanged.
 
@@ -30,7 +30,7 @@ Extracted buffer, bias from its schematic, buffer share at 0.3 / 0.9 / 1.5 V and
 | ss | held 275 (not split) | 213 / 132 / 171, held 225 |
 | ff | 345 / 334 / 266, held 356 | 258 / 251 / 223, held 272 |
 
-The row is still missed. With the change, the cascode, the top mirror, the fold sources and their resistors, and the P pair each give 60 to 130 uV at 0.3 V, so no single device holds the rest of the gap.
+The row is still missed. At tt and 0.3 V the buffer's share is now spread over the output branch's cascode (119 uV), the top mirror (84 and 68 uV), the fold sources (75 and 59 uV) with their resistors (45 and 44 uV) and the P pair (60 and 54 uV), so no single device holds the rest of the gap.
 
 ## Attempts
 
