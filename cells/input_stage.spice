@@ -13,11 +13,9 @@ xcb4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.
 xdn ncas vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xdp pcas vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* fold bias, one 5 uA unit into a degenerated diode
-* xrfb is 9.2 times xrdl and xrdr, the current ratio, so the fold sources still copy the diode
+* fold bias, one 5 uA unit into a diode at the fold sources' length
 xfb1 nfold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xfb2 nfold nfold fold_d vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrfb fold_d vss vss sky130_fd_pr__res_high_po w=1 l=62
+xfb2 nfold nfold vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * p pair, 64 um2 a device for offset, gm/id 8 at l=2 and 25 uA
 * tail of ten 5 uA units off pbias, gm/id 12 at l=1
@@ -34,18 +32,14 @@ xn1 cpl inn ntail_s vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=
 xn2 cp inp ntail_s vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * summing stage
-* fold sources 46 uA at gm/id 7.7, l=5, 150 um2, over 2.2 kohm that cuts their noise current by about
-* half while leaving the p pair in saturation at 0.2 v at ff
+* fold sources 46 uA at gm/id 7.7, l=5, 150 um2
 * top mirror gm/id 10 (low cm) to 6.4 (high cm) at l=1.67, 53 um2, standard threshold for its lower vth mismatch
 * its width stays at 32 um, because the gate area on the mirror node costs buffer phase margin
-* cascodes gm/id 11 to 17 at l=0.5 except xncr
-xfl cnl nfold fold_l vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xfr cn nfold fold_r vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xrdl fold_l vss vss sky130_fd_pr__res_high_po w=2 l=12.4
-xrdr fold_r vss vss sky130_fd_pr__res_high_po w=2 l=12.4
+* cascodes gm/id 11 to 17 at l=0.5
+xfl cnl nfold vss vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xfr cn nfold vss vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xncl mirror ncas cnl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* xncr is short and wide, because out follows its source noise above the unity-gain frequency
-xncr gn ncas cn vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xncr gn ncas cn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xml cpl mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.67 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmr cp mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.67 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpcl mirror pcas cpl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6

@@ -20,11 +20,11 @@ xbn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.
 xbn2 vbn vbn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbns vbn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* cascode miller capacitors, 0.62 pF each, capm plate on the cascode node
+* cascode miller capacitors, 0.52 pF each, capm plate on the cascode node
 * both go to the nmos cascode source, because the pmos one follows vdd and would feed
 * the supply ripple through the capacitors into gp
-xcc1 cn out sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xcc2 cn out sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xcc1 cn out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcc2 cn out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 * power-down, output left floating
 xoff1 gp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -136,33 +136,22 @@ ntails.add(*dummy("nfet_01v8", 2, 2), gap=DUMMY_GAP)
 ntails.finish(["vss", "ntail_s", "tnsrc"], top=["ntail"])
 
 # fold sources of both stages
-# the main fold sources are degenerated, so each unit has its own source diffusion
 folds = []
 for index, (order, replica) in enumerate((("AB", "ABA"), ("BA", "BAB"))):
     row = Strip(library, f"buffer_fold{index}")
-    row.add(*dummy("nfet_01v8", 7.5, 5))
-    for letter in order:
-        drain, source = {"A": ("cnl", "fold_l"), "B": ("cn", "fold_r")}[letter]
-        row.add(device("nfet_01v8", 7.5, 5, 2), [source, drain, source], ["nfold", "nfold"], gap=DUMMY_GAP)
-    row.add(*dummy("nfet_01v8", 7.5, 5), gap=DUMMY_GAP)
+    row.add(device("nfet_01v8", 7.5, 5, 6), *units(order, {"A": "cnl", "B": "cn"}, {"A": "nfold", "B": "nfold"}, "vss"))
     row.add(device("nfet_01v8", 7, 2, 8), *units(replica, {"A": "rl", "B": "rr"}, {"A": "nbias", "B": "nbias"}, "vss"))
     if index == 0:
-        row.add(device("nfet_01v8", 3, 4, 1), ["nfold", "fold_d"], ["nfold"])
-        middle = ["vss", "nfold", "fold_d"]
+        row.add(device("nfet_01v8", 3, 4, 1), ["nfold", "vss"], ["nfold"])
     else:
         row.add(device("nfet_01v8", 3, 2, 1), ["pcas", "vss"], ["nbias"])
-        middle = ["vss", "nfold", "pcas"]
-    row.finish(["cnl", "cn", "fold_l", *middle, "fold_r", "rl", "rr"], top=["nfold", "nbias"])
+    row.finish(["cnl", "cn", "vss", "nfold", "pcas", "rl", "rr"], top=["nfold", "nbias"])
     folds.append(row)
 
 # n cascodes around the monitor mirror
 ncascode = Strip(library, "buffer_ncascodes")
-ncascode.add(device("nfet_01v8", 10, 0.5, 1), ["mirror", "cnl"], ["ncas"])
-short = ncascode.add(device("nfet_01v8", 15, 0.3, 2), ["cn", "gn", "cn"], ["ncas", "ncas"])
-# the gate pads at l=0.3 are below met1's minimum area, so each side's pair is joined
-for pads in (short.top_pads, short.bottom_pads):
-    common.rect(ncascode.cell, "met1", short.offset + min(pad[0] for pad in pads), min(pad[1] for pad in pads),
-                short.offset + max(pad[2] for pad in pads), max(pad[3] for pad in pads))
+for source, drain in (("cnl", "mirror"), ("cn", "gn")):
+    ncascode.add(device("nfet_01v8", 10, 0.5, 1), [drain, source], ["ncas"])
 ncascode.add(device("nfet_01v8_lvt", 7.5, 2, 12), *units("BBABB", {"A": "mdrain", "B": "tcopy"}, dict.fromkeys("AB", "mdrain"), "vss"))
 for source, drain in (("rl", "rmirror"), ("rr", "gmctl")):
     ncascode.add(device("nfet_01v8", 10, 0.5, 1), [drain, source], ["ncas"])
@@ -243,81 +232,62 @@ output_n = ring(top, [outn, classn], "p", "vss")
 y = 0.0
 miller = []
 for index in range(2):
-    miller.append(capacitor(17.6, max(output_p[2], output_n[2]) + 1.5, y, "cn", "out"))
+    miller.append(capacitor(16.1, max(output_p[2], output_n[2]) + 1.5, y, "cn", "out"))
     y = miller[-1][2][1] - GROUP_GAP
 output_bottom = min(output_n[1], y)
 
-def resistor_bank(resistor, x, y, count):
-    """A column of resistors turned a quarter, top left corner of its inner box at (x, y), in a tap ring,
-    with the first and last as dummies tied to the ring. Returns the terminal pads, the inner box and the ring."""
-    (res_left, res_bottom), (res_right, res_top) = resistor.bounding_box()
-    length, pitch = res_top - res_bottom, res_right - res_left
-    rows = []
-    for index in range(count):
-        rows.append((common.snap(x + 0.5 + length / 2), common.snap(y - 0.5 - pitch / 2 - index * pitch)))
-        top.add(gdstk.Reference(resistor, rows[-1], rotation=math.pi / 2))
-    inner = (x, y - count * pitch - 1.0, x + length + 1.0, y)
-    ring = common.tap_ring(top, *inner)
+# replica unbalance resistors
+# xr2 is five of the 62 um units in series, and a dummy unit lies at each side of the bank
+resistor = common.res_high_po(library, 1, 62, guard=0)
+(res_left, res_bottom), (res_right, res_top) = resistor.bounding_box()
+length, pitch = res_top - res_bottom, res_right - res_left
+bank_top = nmos[1] - GROUP_GAP - RING - 0.5
+bank_units = 9
+rows = []
+for index in range(bank_units):
+    rows.append((common.snap(left + 0.5 + length / 2), common.snap(bank_top - pitch / 2 - index * pitch)))
+    top.add(gdstk.Reference(resistor, rows[-1], rotation=math.pi / 2))
+inner = (left, bank_top - bank_units * pitch - 0.5, left + length + 1.0, bank_top + 0.5)
+bank = common.tap_ring(top, *inner)
 
-    # terminal heads
-    head = common.boxes(resistor, "met1")[-1]
-    pads = {}
-    for index, (row_x, row_y) in enumerate(rows):
-        pads[index, "left"] = (row_x - head[3], row_y + head[0], row_x - head[1], row_y + head[2])
-        pads[index, "right"] = (row_x + head[1], row_y + head[0], row_x + head[3], row_y + head[2])
+# terminal heads
+head = common.boxes(resistor, "met1")[-1]
+pads = {}
+for index, (x, y) in enumerate(rows):
+    pads[index, "left"] = (x - head[3], y + head[0], x - head[1], y + head[2])
+    pads[index, "right"] = (x + head[1], y + head[0], x + head[3], y + head[2])
 
-    # implants joined across the bank
-    for name in ("psdm", "npc"):
-        found = common.boxes(top, name)
-        inside = [box for box in found if inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]]
-        common.rect(top, name, min(b[0] for b in inside), min(b[1] for b in inside),
-                    max(b[2] for b in inside), max(b[3] for b in inside))
-
-    # dummies to the ring
-    for index in (0, count - 1):
-        for side in ("left", "right"):
-            to_ring(pads[index, side], side, inner)
-    return rows, pads, inner, ring
-
-
-def to_ring(pad, side, inner):
-    if side == "left":
-        common.rect(top, "met1", inner[0] - 0.1, pad[1], pad[2], pad[3])
-    else:
-        common.rect(top, "met1", pad[0], pad[1], inner[2] + 0.1, pad[3])
-
-
-# replica unbalance resistors and the fold bias degeneration
-# xr2 is five of the 62 um units in series, xrfb is the unit below them, and a dummy unit lies at each side
-bank_top = nmos[1] - GROUP_GAP - RING
-rows, pads, inner, bank = resistor_bank(common.res_high_po(library, 1, 62, guard=0), left, bank_top, 10)
-to_ring(pads[8, "right"], "right", inner)
+# implants joined across the bank
+for name in ("psdm", "npc"):
+    found = common.boxes(top, name)
+    bank_boxes = [box for box in found if inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]]
+    common.rect(top, name, min(b[0] for b in bank_boxes), min(b[1] for b in bank_boxes),
+                max(b[2] for b in bank_boxes), max(b[3] for b in bank_boxes))
 
 # series joins, alternating ends
 for index, side in ((1, "right"), (2, "left"), (3, "right"), (4, "left"), (5, "right"), (6, "left")):
     upper_pad, lower_pad = pads[index, side], pads[index + 1, side]
     common.rect(top, "met1", upper_pad[0], lower_pad[1], upper_pad[2], upper_pad[3])
 
-# fold source degeneration beside them
-fold_rows, fold_pads, fold_inner, fold_bank = resistor_bank(common.res_high_po(library, 2, 12.4, guard=0),
-                                                            bank[2] + WELL_GAP, bank_top, 4)
-for index in (1, 2):
-    to_ring(fold_pads[index, "right"], "right", fold_inner)
+# dummies to the ring
+for index in (0, bank_units - 1):
+    for side in ("left", "right"):
+        pad = pads[index, side]
+        if side == "left":
+            common.rect(top, "met1", inner[0] - 0.1, pad[1], pad[2], pad[3])
+        else:
+            common.rect(top, "met1", pad[0], pad[1], inner[2] + 0.1, pad[3])
 
-# bank rings to vss
+# bank ring to vss
 bank_middle = rows[4][1]
 bank_tracks = Tracks(top, bank[0], bank[2]).add("vss", bank_middle)
 for x in (bank[0] + RING / 2, bank[2] - RING / 2):
     common.via_stack(top, x, bank_middle, "met1", "met2")
-fold_middle = (fold_bank[1] + fold_bank[3]) / 2
-fold_tracks = Tracks(top, fold_bank[0], fold_bank[2]).add("vss", fold_middle)
-common.via_stack(top, fold_bank[0] + RING / 2, fold_middle, "met1", "met2")
 
-terminals = {"vhn": (pads, 1, "left"), "vln": (pads, 1, "right"), "vhp": (pads, 6, "left"), "vlp": (pads, 7, "right"),
-             "fold_d": (pads, 8, "left"), "fold_l": (fold_pads, 1, "left"), "fold_r": (fold_pads, 2, "left")}
+terminals = {"vhn": (1, "left"), "vln": (1, "right"), "vhp": (6, "left"), "vlp": (7, "right")}
 ends = {}
-for net, (found, index, side) in terminals.items():
-    pad = found[index, side]
+for net, (index, side) in terminals.items():
+    pad = pads[index, side]
     centre = ((pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
     common.via_stack(top, *centre, "met1", "met2")
     reach = (centre[0] - 0.2, centre[0] + 14) if side == "left" else (centre[0] - 14, centre[0] + 0.2)
@@ -360,7 +330,7 @@ pcas_cap = capacitor(22.4, side + LANE, y, "pcas", "vdd")
 
 # wiring
 holders = [mirror, cascode, tails, *(strip for rows, _ in wells for strip in rows), *lower,
-           outp, classp, outn, classn, *ends.values(), bank_tracks, fold_tracks, *enable_output, *enable_input]
+           outp, classp, outn, classn, *ends.values(), bank_tracks, *enable_output, *enable_input]
 risers = {}
 
 

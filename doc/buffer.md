@@ -25,7 +25,7 @@ The buffer is a unity-gain follower from the hold node (inp) to the DAC switch (
 
 The P pair (pfet_01v8_lvt, W = 32, L = 2, 64 um2 a device) runs at gm/ID 8 on a 50 uA tail, which gives about 200 uS a side. The N pair (nfet_01v8_lvt, W = 15, L = 2, 30 um2) runs at gm/ID 16 and carries about 11 uA a side once it provides all of gm,ref at the top of the range. The pairs' drains fold into a summing stage with 46 uA NMOS fold sources and a cascoded pfet_01v8 top mirror. The output branch carries the floating class-AB devices of the output stage between gp and gn. The left branch has none, and the top mirror's gate node is the left cascodes' common drain.
 
-The fold sources (nfet_01v8, W = 30, L = 5) sit on their own gate line nfold, a pbias unit into an nfet_01v8 diode of W = 3, L = 4. This runs them at gm/ID 7.7, where nbias would give 12, so their gm is about a third lower, and with 2.5 times the area their share of the offset is less than half. Each fold source has 2.2 kohm of res_high_po (W = 2, L = 12.4) in its source and the diode has 20.5 kohm (W = 1, L = 62), 9.2 times as much for a tenth of the current, so the fold current is unchanged. The drop of about 0.1 V cuts their noise current by about half. A larger resistor would need ncas raised with it, and that leaves the P pair in triode at 0.2 V at ff. The top mirror (W = 32, L = 1.67) runs at gm/ID 10 at low common mode and 6.4 at the top, where it carries the fold current plus half the N tail. ncas comes from a diode of L = 6, which keeps the L = 5 fold sources in saturation at ss. The output branch's NMOS cascode xncr (W = 30, L = 0.3) is wider and shorter than the others (W = 10, L = 0.5). Above the unity-gain frequency out follows the noise at its source cn, which is its channel noise over its gm, raised by the capacitance on cn relative to the Miller capacitors (Held noise above the stretch row). Each cascode gate line (ncas, pcas) has 1 pF of cap_mim_m3_1 to its own rail, because the cascodes pass their gate noise into the summing nodes and on to out. The offset sizing and the attempts behind it are in Buffer offset attempts.
+The fold sources (nfet_01v8, W = 30, L = 5) sit on their own gate line nfold, a pbias unit into an nfet_01v8 diode of W = 3, L = 4. This runs them at gm/ID 7.7, where nbias would give 12, so their gm is about a third lower, and with 2.5 times the area their share of the offset is less than half. The top mirror (W = 32, L = 1.67) runs at gm/ID 10 at low common mode and 6.4 at the top, where it carries the fold current plus half the N tail. ncas comes from a diode of L = 6, which keeps the L = 5 fold sources in saturation at ss. Each cascode gate line (ncas, pcas) has 1 pF of cap_mim_m3_1 to its own rail, because the cascodes pass their gate noise into the summing nodes and on to out. The offset sizing and the attempts behind it are in Buffer offset attempts.
 
 The replica loop has three pairs of at least 60 um2 a device. Tp,ref is a copy of the P pair on a copy of IB. Tp is a copy of the P pair on a copy of the P tail current that the monitor pair sees, and Tn (W = 30, L = 4) has twice the N pair's W and L on a copy of the N tail. Each replica is unbalanced by 100 mV, taken across a 20 kohm res_high_po at 5 uA, with the P replicas near 0.5 V and Tn near 1.15 V. A second folded-cascode summing stage adds the three differential currents, and its output gmctl drives the N tails. The loop is compensated with 0.45 pF on gmctl.
 
@@ -35,7 +35,7 @@ The main N tail (xnt) is 18 um wide against 20 um for the Tn tail (xtnt). The N 
 
 ## Output stage
 
-The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.62 pF cap_mim_m3_1 from out to cn, with the capm plate on cn. The PMOS cascode's source cp sits one gate drop under pcas, which is decoupled to vdd, so cp follows vdd. A Miller capacitor on cp drew the supply ripple through the cascode into gp and left about a fifth of it at the held output at 10 MHz, so both capacitors go to cn.
+The output pair is standard threshold (pfet_01v8 W = 60, nfet_01v8 W = 8, both L = 0.15) to keep the sleep leakage low. Its quiescent current is 150 uA at 0.9 V and gm,out is 3.5 mS. The floating class-AB pair and the second diode of each translinear stack are low threshold, because two standard gate drops do not fit in 1.71 V. The stacks run at 5 uA with their first diodes at one twelfth of the output devices. The Miller capacitors are two 0.52 pF cap_mim_m3_1 from out to cn, with the capm plate on cn. The PMOS cascode's source cp sits one gate drop under pcas, which is decoupled to vdd, so cp follows vdd. A Miller capacitor on cp drew the supply ripple through the cascode into gp and left about a fifth of it at the held output at 10 MHz, so both capacitors go to cn.
 
 Because the fold sources are fixed, the output branch current rises from about 21 uA at low common mode to 46 uA once the P pair is off. The floating pair is sized for 30 uA a device, so the quiescent current falls from 176 uA at 0.2 V to 111 uA at 1.6 V.
 
@@ -51,21 +51,21 @@ The stability bench takes the buffer's phase margin in the same way with the DAC
 
 ## Results
 
-Extracted buffer (capacitance only), with the switch and hold capacitor extracted and the bias from its schematic. The figures come from `signoff sim` runs of each bench at tt, ss and ff after the noise changes (Held noise above the stretch row).
+Extracted buffer (capacitance only), with the switch and hold capacitor extracted and the bias from its schematic. The figures come from one whole `signoff run signoff/isahold.toml`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain bandwidth at 0.9 V (MHz) | 22.3 | 17.3 | 29.0 |
-| ugb spread, 0.2 to 1.6 V (%) | 5.2 | 5.4 | 7.0 |
-| buffer phase margin, worst (deg) | 78.8 | 81.1 | 74.8 |
-| phase margin, DAC switch open (deg) | 79.3 | 81.9 | 75.2 |
-| non-dominant pole (MHz, times ugb) | 87, 3.9 | 93, 5.4 | 86, 3.0 |
-| mirror pole (MHz, times ugb) | 252, 11.3 | 301, 17.4 | 257, 8.9 |
-| gm loop phase margin (deg) | 57.1 | 60.1 | 55.1 |
+| unity-gain bandwidth at 0.9 V (MHz) | 27.4 | 21.5 | 35.6 |
+| ugb spread, 0.2 to 1.6 V (%) | 3.3 | 5.8 | 11.8 |
+| buffer phase margin, worst (deg) | 78.3 | 80.6 | 73.3 |
+| phase margin, DAC switch open (deg) | 79.0 | 81.7 | 73.9 |
+| non-dominant pole (MHz, times ugb) | 97, 3.5 | 104, 4.8 | 93, 2.6 |
+| mirror pole (MHz, times ugb) | 267, 9.7 | 310, 14.4 | 265, 7.4 |
+| gm loop phase margin (deg) | 56.3 | 59.3 | 54.3 |
 | gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
-| settling, hold edge to 0.5 mV (ns) | 68.9 | 50.5 | 33.8 |
-| held ripple for 50 mVpp at 10 MHz (mVpp) | 3.41 | 4.27 | 5.27 |
-| held noise, .noise estimate with kT/C (uV rms) | 240 | 225 | 272 |
+| settling, hold edge to 0.5 mV (ns) | 58.8 | 42.7 | 35.4 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 2.93 | 3.37 | 3.60 |
+| held noise, .noise estimate with kT/C (uV rms) | 264 | 187 | 351 |
 
 Over 1.71 and 1.89 V and 0 and 85 C at every corner the buffer's margin stays at or above 72.9 deg, the gm loop's at or above 53.7 deg, and settling at or below 65.8 ns (project rows with `at`). In the same whole run the 30 mismatch seeds at tt give an offset sigma of 2.13, 2.23 and 3.11 mV at 0.3, 0.9 and 1.5 V (mean plus three sigma 6.6, 7.2 and 9.4 mV against 15 mV), and a ugb spread from 2.1 to 9.1% (limit 15%). The macro draws 0.87 mW at tt on the power bench.
 
@@ -78,8 +78,9 @@ The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and fal
 ## Open items
 
 - The offset sigma at 1.5 V (3.1 mV) sits at the 3 mV budget, and the top mirror still gives most of it.
-- The DAC history figure (0.40 mV at tt and ff against 0.5 mV) has the least room of the project's rows, and its cause is the gm loop. At 0.9 V gmctl sits near the clamp. After a track step down from 1.5 V it comes back to the clamp slowly, and its drift during hold moves the N pair's gate charge, which sits on the hold node. Before the noise changes the figure was 0.45 mV at tt and 0.38 mV at ff. A faster return of gmctl to the clamp would widen this margin.
-- The non-dominant pole by the -135 deg measure is 3.0 times the unity-gain frequency at ff, at the 3 fu target, and 3.9 and 5.4 times at tt and ss.
-- The unity-gain bandwidth at tt is 22.3 MHz against 40 MHz in the budget, lower than before the noise changes (27.4 MHz) because the Miller capacitors grew by a fifth.
-- The held noise estimate (240 uV at tt, 272 uV at ff) is above the 200 uV stretch row. The worst level is 0.3 V, where the DAC switch passes most of the output's noise above the unity-gain frequency. The output branch's cascode, the top mirror, the fold sources with their resistors and the P pair each give 44 to 119 uV there at tt (Held noise above the stretch row).
+- The DAC history figure at tt (0.45 mV against 0.5 mV) has the least room of the project's rows, and its cause is the gm loop. At 0.9 V gmctl sits near the clamp (0.53 V). After a track step down from 1.5 V it comes back to the clamp slowly, and at the hold edge it is still 3.4 mV above its value after a track at 0.9 V. Its drift during hold moves the N pair's gate charge, which sits on the hold node, so the two held values part by 0.34 mV on hold itself and 0.45 mV at the output by the end of hold. This comes from a scratch copy of the settle deck at tt on the extracted core that printed hold, out and gmctl at the two hold edges; it is not part of the benches. A faster return of gmctl to the clamp would widen this margin.
+- The ugb spread at ff (11.8%) is wider on the extracted buffer than on the schematic (9.5%): the bandwidth at 0.2 V is 31.4 MHz against 35.6 MHz at 0.9 V. It meets the 20% row with room.
+- The non-dominant pole by the -135 deg measure is 2.6 times the unity-gain frequency at ff, below the 3 fu target, and 3.5 and 4.8 times at tt and ss.
+- The unity-gain bandwidth at tt is 27.4 MHz against 40 MHz in the budget.
+- The held noise estimate (264 uV at tt, 351 uV at ff) is above the 200 uV stretch row. The fold sources dominate, and they have no headroom left for a lower gm/ID at ss.
 - The output stage draws up to 185 uA at tt against its 150 uA budget.

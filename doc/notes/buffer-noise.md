@@ -8,7 +8,9 @@ Split by element at tt and 0.3 V (schematic), the buffer's share came from the N
 
 The cascode's share does not fall with the loop. The Miller capacitors hold the cascode's source (cn) and out together above the unity-gain frequency, and the inner loop through the output stage forces the cascode's channel current to zero there, so its source carries its own channel noise divided by its gm. At out this noise is flat at about 10 to 12 nV/rtHz from 50 MHz to about 1 GHz, and the capacitance on cn adds to it by the ratio of that capacitance to the Miller capacitors. At out the spectra at 0.3 and 0.9 V are nearly the same. The array sees them through the DAC switch, whose NMOS is strongest at 0.3 V, so more of this band reaches the array there and 0.3 V is the worst level.
 
-## Change
+## Candidate design
+
+The buffer and bias stay as they were, because the candidate below misses the offset row. It is kept in the branch history as the commit "Keep the bias lines unfiltered, because the filter held the bias start-up to 1.8 us, and record the noise attempts".
 
 | block | change | reason |
 |---|---|---|
@@ -30,7 +32,21 @@ Extracted buffer, bias from its schematic, buffer share at 0.3 / 0.9 / 1.5 V and
 | ss | held 275 (not split) | 213 / 132 / 171, held 225 |
 | ff | 345 / 334 / 266, held 356 | 258 / 251 / 223, held 272 |
 
-The row is still missed. At tt and 0.3 V the buffer's share is now spread over the output branch's cascode (119 uV), the top mirror (84 and 68 uV), the fold sources (75 and 59 uV) with their resistors (45 and 44 uV) and the P pair (60 and 54 uV), so no single device holds the rest of the gap.
+Every other row held on the extracted candidate at tt, ss and ff, except offset.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| settling, worst of the supply and temperature ends (ns) | 80 | 68.9 (66.8) | 50.5 (70.3) | 33.8 (57.1) |
+| dac_history (mV) | 0.5 | 0.40 | 0.02 | 0.40 |
+| bias start-up, worst of the ends (ns) | 1000 | 282 (295) | 359 (359) | 223 (243) |
+| sleep current (uA) | 5 | 1.45 | | 2.73 |
+| offset, mean plus three sigma at 0.3 / 0.9 / 1.5 V, 30 seeds (mV) | 15 | 12.6 / 13.2 / 21.4 | | |
+
+The gm, stability, psr and power rows were last run with the bias filter in place, where they held: ugb spread 5.2, 5.4 and 7.0%, buffer margin at least 74.3 deg and gm-loop margin at least 54.5 deg over the supply and temperature ends, bias loop at least 4.95 dB below unity, held ripple 3.41, 4.27 and 5.27 mVpp, power 1.41 mW at ff. The unity-gain bandwidth at 0.9 V fell to 22.3, 17.3 and 29.0 MHz with the larger Miller capacitors.
+
+The offset seeds all land on the positive side: at 1.5 V the held error runs from 1.3 to 17.0 mV with a sigma of 3.69 mV (3.11 mV before), so a systematic offset of about 10 mV carries the miss. Most of it comes from the short output-branch cascode. In a scratch copy of the offset deck on the candidate's schematic, six seeds with xncr back at 10 / 0.5 moved the held error by about -6 mV at 1.5 V and -2.5 mV at 0.3 V, and shorting the fold resistors as well changed little more. At L = 0.3 the cascode's gm/gds is about 50 against 84, and it is no longer a copy of xncl, so the two fold branches sit at different drain voltages. A next attempt should keep xncl and xncr alike (both 30 / 0.3, or xncr at 10 / 0.5 with the noise it costs, 24 uV at tt and 0.3 V on the schematic) and rerun the offset bench first.
+
+The noise row is missed as well. At tt and 0.3 V the buffer's share is now spread over the output branch's cascode (119 uV), the top mirror (84 and 68 uV), the fold sources (75 and 59 uV) with their resistors (45 and 44 uV) and the P pair (60 and 54 uV), so no single device holds the rest of the gap.
 
 ## Attempts
 
