@@ -26,7 +26,7 @@ The fold degeneration (about 0.1 V at tt) stays within the room that the P pair 
 
 Extracted buffer, bias from its schematic, buffer share at 0.3 / 0.9 / 1.5 V and held figure (worst level) in uV.
 
-| corner | before | after |
+| corner | before | candidate |
 |---|---|---|
 | tt | 297 / 243 / 228, held 307 | 227 / 181 / 189, held 240 |
 | ss | held 275 (not split) | 213 / 132 / 171, held 225 |
@@ -36,9 +36,9 @@ Every other row held on the extracted candidate at tt, ss and ff, except offset.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| settling, worst of the supply and temperature ends (ns) | 80 | 68.9 (66.8) | 50.5 (70.3) | 33.8 (57.1) |
+| settling, worst supply and temperature end in parentheses (ns) | 80 | 68.9 (66.8) | 50.5 (70.3) | 33.8 (57.1) |
 | dac_history (mV) | 0.5 | 0.40 | 0.02 | 0.40 |
-| bias start-up, worst of the ends (ns) | 1000 | 282 (295) | 359 (359) | 223 (243) |
+| bias start-up, worst end in parentheses (ns) | 1000 | 282 (295) | 359 (359) | 223 (243) |
 | sleep current (uA) | 5 | 1.45 | | 2.73 |
 | offset, mean plus three sigma at 0.3 / 0.9 / 1.5 V, 30 seeds (mV) | 15 | 12.6 / 13.2 / 21.4 | | |
 
