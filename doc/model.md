@@ -8,7 +8,7 @@ The held output after a hold edge at t = 0 is the sum of five parts (model/isaho
 
 | part | equation | parameters |
 |---|---|---|
-| static value | vout = offset + gain (vin + pedestal(vin)) | pedestal at five levels, offset and gain of the buffer |
+| static value | vout = v + e(v) with v = vin + pedestal(vin) | pedestal at five levels, the buffer's static error e (output minus input) every 20 mV over 0.2 to 1.6 V |
 | array kick | the array error e falls at de/dt = -e/tau_a, at most at the slew rate; the output error o follows do/dt = -o/tau_u + c de/dt with tau_u = 1/(2 pi fu) | slew rate, switch pole tau_a and coupling c in each direction, fu at three levels |
 | hold node relaxation | a exp(-(t - ts)/tau_h) after the strobe at ts | a and tau_h at five levels, strobe delay |
 | input moving in hold | k dvin, with the output lagging by d exp(-t/tau_d) | feedthrough k, lag d and tau_d at five levels |
@@ -16,18 +16,19 @@ The held output after a hold edge at t = 0 is the sum of five parts (model/isaho
 
 The array kick is the two-pole linear settling of the specification. The switch pole and the closed-loop pole of the buffer are in series, and the slew limit of the output stage applies first. The settling time is the last time that the error leaves a 0.5 mV band around its value 99.5 ns after the edge, as the settle bench measures it.
 
-Tracking is a single pole with a level-dependent time constant, (200 ohm + Ron(v)) C(v), where Ron and C are the switch's on-resistance and the hold node's capacitance at the node voltage. The switch opens a level-dependent time (the aperture) after the clock edge, so a moving input is sampled at vin(t + ta(v)). The held tone takes the node voltage at each hold edge, adds the input's slope times the aperture, the pedestal, the feedthrough of the input's move over the hold phase and the buffer's gain, and its SFDR is read from an FFT of coherently sampled values.
+Tracking is a single pole with a level-dependent time constant, (200 ohm + Ron(v)) C(v), where Ron and C are the switch's on-resistance and the hold node's capacitance at the node voltage. The switch opens a time (the aperture) after the clock edge that depends on the level and on whether the input rises or falls, so a moving input is sampled at vin(t + ta(v, sign of dvin/dt)). The held tone takes the node voltage at each hold edge, adds the input's slope times the aperture, the pedestal, the feedthrough of the input's move over the hold phase and the buffer's static error, and its SFDR is read from an FFT of coherently sampled values. The bench also reads the same tone with the static error held at its mean (`sfdr_sampling_db`) and with the apertures set to zero (`sfdr_fixed_instant_db`), which tells the sampling network's share of the spurs from the buffer's.
 
-Held noise is the kT/C of the 2 pF hold and 1 pF array capacitors at the corner temperature with the buffer's output noise from a .noise run added in power. ngspice has no periodic noise analysis, so this is an estimate. Supply coupling is the transfer from vdd to the array in hold, at 10 MHz, times 50 mVpp.
+Held noise is the kT/C of the 2 pF hold and 1 pF array capacitors at the corner temperature with the buffer's and bias's share of a .noise run added in power, at the worst of 0.3, 0.9 and 1.5 V. The array switch's share of that run is left out, because the array's kT/C already stands for it (Noise bench counted the sampled noise twice). ngspice has no periodic noise analysis, so this is an estimate. Supply coupling is the transfer from vdd to the array in hold, at 10 MHz, times 50 mVpp.
 
 ## Block runs
 
 | deck (model/decks/) | circuit | parameters |
 |---|---|---|
-| track | core and array, the array following the input, five levels, a 10 mV step in each track and a move of the input 50 ns into each hold, then the five levels passed by a 5 mV/ns ramp at the hold edge | pedestal, Ron and C (area time constant and charge of the step), strobe delay, relaxation, feedthrough and lag, offset and gain, and the aperture from the ramps against the still levels |
+| track | core and array, the array following the input, five levels, a 10 mV step in each track and a move of the input 50 ns into each hold, then the five levels passed by a rising and then by a falling 5 mV/ns ramp at the hold edge | pedestal, Ron and C (area time constant and charge of the step), strobe delay, relaxation, feedthrough and lag, and the rising and falling apertures from the ramps against the still levels |
+| static | the static bench itself, a dc sweep of the buffer in unity gain | the buffer's static error against level |
 | kick | buffer, bias and hold capacitor behind a kit transmission gate, input moved 100 ns before the array switch closes 1.2 V away, with and without the kick | slew rate, switch pole and coupling from the difference of the two runs, recovery from the run without the kick |
 | loop | buffer with the array switch closed, Tian probe at 0.3, 0.9 and 1.5 V | fu, phase margin and loop gain |
-| noise | buffer from a stiff source at 0.9 V, array switch closed | output noise |
+| noise | buffer from a stiff source at 0.3, 0.9 and 1.5 V, array switch closed | the buffer's and bias's share of the output noise, split by element in model/noise.py |
 | supply | core in hold at 0.9 V, clock low | supply transfer at 10 MHz |
 | settle | the settle bench itself | the transistors' settling time |
 | tone (tt only) | core and array, 15 cycles in 32 samples, full scale | the transistors' SFDR |
@@ -60,4 +61,4 @@ At tt the transistors' tone of 15 cycles in 32 samples gives 49.2 dB SFDR and th
 
 ## Known limits
 
-The model keeps the parts that set the settling time at 0.5 mV, which are the slow parts after the kick (the hold node's relaxation, the input's feedthrough and the buffer's recovery), rather than the kick itself, which is over within about 25 ns. Each of these is fitted at five levels and interpolated, so a sample between the levels is an interpolation, not a simulation. The aperture is measured at one slope (5 mV/ns, about half the near-Nyquist tone's largest) and taken as linear in the slope. The attempts that led to this form are in doc/notes/model-settling-attempts.md and doc/notes/model-tone-aperture.md.
+The model keeps the parts that set the settling time at 0.5 mV, which are the slow parts after the kick (the hold node's relaxation, the input's feedthrough and the buffer's recovery), rather than the kick itself, which is over within about 25 ns. Each of these is fitted at five levels and interpolated, so a sample between the levels is an interpolation, not a simulation. The aperture is measured at one slope (5 mV/ns, about half the near-Nyquist tone's largest) in each direction and taken as linear in the slope. The static error is that of the buffer alone in a dc sweep, so the model's tone holds the buffer's bend where the pairs hand over but not its dynamic error in track. The attempts that led to this form are in doc/notes/model-settling-attempts.md and doc/notes/model-tone-aperture.md.
