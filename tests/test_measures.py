@@ -650,3 +650,53 @@ def test_stress_sleep_window(tmp_path, case):
 def test_stress_missing_net_fails(tmp_path, net):
     run = simulate(tmp_path, "stress", rename={net: "elsewhere"})
     assert_failed(run, "max_pair_v", "junction_fwd_v")
+
+
+# aperture
+
+LEVELS = ["0p2", "0p55", "0p9", "1p25", "1p6"]
+INSTANTS = {"rise_0p2": 1.2, "rise_0p55": 1.1, "rise_0p9": 1.05, "rise_1p25": 1.0, "rise_1p6": 0.95,
+            "fall_0p2": 1.25, "fall_0p55": 1.15, "fall_0p9": 1.1, "fall_1p25": 1.02, "fall_1p6": 0.9}
+
+
+def test_aperture_known_answer(tmp_path):
+    run = simulate(tmp_path, "aperture")
+    for level in LEVELS:
+        for direction in ("rise", "fall"):
+            expected = INSTANTS[f"{direction}_{level}"]
+            assert run[f"aperture_{level}_{direction}_ns"] == pytest.approx(expected, abs=0.005), (level, direction)
+    assert run["aperture_spread_ns"] == pytest.approx(0.35, abs=0.005)
+
+
+@pytest.mark.parametrize("case", [({"rise_0p2": "1.6n", "fall_1p6": "0.7n"}, 0.9),
+                                  ({"rise_0p2": "0.7n", "fall_1p6": "1.6n"}, 0.9),
+                                  ({"fall_0p2": "0.85n", "rise_1p6": "1.5n"}, 0.65)],
+                         ids=["latest_first", "latest_last", "inner"])
+def test_aperture_spread_in_both_orders(tmp_path, case):
+    params, expected = case
+    run = simulate(tmp_path, "aperture", params=params)
+    assert run["aperture_spread_ns"] == pytest.approx(expected, abs=0.005)
+
+
+def test_aperture_pedestal_taken_at_its_own_level(tmp_path):
+    run = simulate(tmp_path, "aperture", params={"ped_0p9": "-8m", "ped_1p6": "4m"})
+    assert run["aperture_0p9_rise_ns"] == pytest.approx(1.05, abs=0.005)
+    assert run["aperture_1p6_fall_ns"] == pytest.approx(0.9, abs=0.005)
+    assert run["aperture_spread_ns"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_aperture_against_the_clock_at_the_macro(tmp_path):
+    run = simulate(tmp_path, "aperture", params={"skew": "0.5n"})
+    assert run["aperture_0p55_rise_ns"] == pytest.approx(1.1, abs=0.005)
+    assert run["aperture_0p55_fall_ns"] == pytest.approx(1.15, abs=0.005)
+
+
+@pytest.mark.parametrize("node", ["hold", "clk_buf", "vsource"])
+def test_aperture_missing_node_fails(tmp_path, node):
+    run = simulate(tmp_path, "aperture", rename={node: "elsewhere"})
+    assert_failed(run, "aperture_spread_ns")
+
+
+def test_aperture_truncated_run_fails(tmp_path):
+    run = simulate(tmp_path, "aperture", abort="time > 3.2u")
+    assert_failed(run, "aperture_spread_ns", "aperture_1p6_fall_ns")
