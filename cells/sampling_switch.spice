@@ -74,7 +74,7 @@ xstart_on start_stack start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xtie gate pass_gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drags the bottom plate down with the gate, within 0.25 V
 xdis_cas gate cascode_gate discharge discharge sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small source node so the first charge share is small
 xdis discharge discharge_on discharge_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch only, l=1 keeps the row spacing, w=3 keeps the drop near 0.1 V
-xdis_source discharge_source cascode_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 300 times xcascode_down2, saturated from 0.3 V
+xdis_source discharge_source cascode_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 times xcascode_down2, saturated from 0.3 V, l=1 so the bottom plate keeps up at ff
 xdis_low discharge release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, ramps the last 0.5 V of the gate over about 1 ns
 xdis_clamp discharge settled vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at vss through hold and the start of track
 xsense gate cascode_gate gate_sense discharge sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracks the falling gate into three gate inputs

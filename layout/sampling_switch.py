@@ -31,7 +31,7 @@ MOS = {
     "xtie": ("nfet_01v8", 2, 0.15, 1, "gate pass_gate bottom bottom"),
     "xdis_cas": ("nfet_01v8", 1, 0.15, 1, "gate cascode_gate discharge discharge"),
     "xdis": ("nfet_01v8", 3, 1, 1, "discharge discharge_on discharge_source vss"),
-    "xdis_source": ("nfet_01v8", 8, 0.5, 1, "discharge_source cascode_mid vss vss"),
+    "xdis_source": ("nfet_01v8", 8, 1, 1, "discharge_source cascode_mid vss vss"),
     "xdis_low": ("nfet_01v8", 0.42, 0.5, 1, "discharge release vss vss"),
     "xdis_clamp": ("nfet_01v8", 1, 0.15, 1, "discharge settled vss vss"),
     "xsense": ("nfet_01v8", 2, 0.15, 1, "gate cascode_gate gate_sense discharge"),
