@@ -60,7 +60,7 @@ xcharge_clamp charge_supply charge_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 * top plate to gate
 xpass gate pass_gate top top sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ gate rise 0.5 to 0.7 V/ns at tt, lvt keeps 0.25 V/ns at ss
-xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ lvt turns xpass off early in the hold edge, w=1.26 so the bottom plate keeps up with the gate at ss once drawn
+xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ lvt turns xpass off early in the hold edge, w=1.5 so the bottom plate keeps up with the mirrored discharge at ss
 xpass_on pass_gate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pass_gate on the bottom plate in track
 
 * starter

@@ -24,7 +24,7 @@ MOS = {
     "xcharge_bleed2": ("nfet_01v8", 0.42, 1, 1, "charge_mid charge_mid vss vss"),
     "xcharge_clamp": ("nfet_01v8", 0.42, 0.15, 1, "charge_supply charge_off vss vss"),
     "xpass": ("pfet_01v8_lvt", 0.7, 0.35, 1, "gate pass_gate top top"),
-    "xpass_off": ("pfet_01v8_lvt", 1.26, 0.35, 1, "pass_gate gate top top"),
+    "xpass_off": ("pfet_01v8_lvt", 1.5, 0.35, 1, "pass_gate gate top top"),
     "xpass_on": ("nfet_01v8", 0.42, 0.15, 1, "pass_gate gate bottom bottom"),
     "xstart_cas": ("nfet_01v8", 2, 0.15, 1, "pass_gate cascode_gate start_stack start_stack"),
     "xstart_on": ("nfet_01v8", 0.42, 0.15, 1, "start_stack start vss vss"),
