@@ -24,6 +24,7 @@ Switch-alone figures are from the scratch transient above, with the extracted ne
 | 5 | L = 1 um, drawn | 0.151 at tt | junction_fwd_v 0.283 / 0.295 / 0.268 V |
 | 6 | attempt 5 with xtie at 4 um, or xpass_off at 1.8 or 1.5 um | | junction at ss 0.288, 0.240, 0.267 V; boost at ss down by 9 mV at 1.5 um |
 | 7 | attempt 5 with xpass_off at 1.5 um, drawn | 0.227 / 0.287 / 0.278 | core 0.686 / 0.664 / 0.754 ns; junction_fwd_v 0.257 / 0.268 / 0.246 V, 0.254 V at ff with high resistors and capacitors |
+| 8 | attempt 7 with the charger's gate held 0.8 V below charge_supply in track by an ideal source | 0.158 / 0.330 / 0.134 | not built, ss worse |
 
 In attempt 4 the junction that failed was the bottom-plate well against the gate diffusion of xtie, at the first hold edge after the wake that follows the sleep entered mid-track. The mirrored source keeps its current while the gate falls through the last volt, where the old triode device slowed down, so the gate outran the bottom plate. Attempt 6 with xpass_off at 1.5 um is the design now in cells/sampling_switch.spice (attempt 7 below). It costs 12 ohm of on-resistance at ss (288 ohm against 300), and its larger n-well on top, with the lower boost, widens the on-resistance's spread over the range from 31 to 41 ohm at tt.
 
@@ -42,4 +43,4 @@ The core figures before the change at ss and ff come from the tt run's deck of t
 
 The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.278 ns for the switch alone). At tt and ss the tracking lag now sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 41 ohm at tt and 64 ohm at ss over the range, about 0.1 and 0.15 ns with the 2.4 pF hold node. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged.
 
-The row stays missed until the buffer's output follows hold more closely in track, or its P pair carries less gate charge on hold. A larger hold capacitor would shrink the step in proportion and add to the tracking time constant. After that, the boost must be made flat over the range, which means keeping the threshold-drop charger from topping up the boost capacitor in track at low levels while charge_supply stays within 0.3 V of the bottom plate and within 1.89 V of top.
+The row stays missed until the buffer's output follows hold more closely in track, or its P pair carries less gate charge on hold. A larger hold capacitor would shrink the step in proportion and add to the tracking time constant. After that, the boost must be made flat over the range. Keeping the threshold-drop charger from topping up the boost capacitor in track at low levels (attempt 8) helps at tt and ff, but at ss the boost still falls with the level through the parasitic capacitance on gate and top, and the lower boost leaves the on-resistance more sensitive to it. A real version must also keep charge_supply within 0.3 V of the bottom plate and within 1.89 V of top.
