@@ -44,8 +44,8 @@ xpedestal hold release hold vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0
 xpedestal_cap hold release sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ about 6.5 fF, the level-independent part at tt
 
 * boost capacitor
-xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xin vin gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the bottom plate at the gate rise rate
 xbottom_off bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the bottom plate while the top plate recharges
 

@@ -396,7 +396,7 @@ for kind, wired in LOGIC:
 logic_right = x
 
 # boost capacitor: two units turned to face each other, plates joined by a met4 spine, one met3 sheet below
-unit = common.mim_cap(library, w=17.5, l=17.5)
+unit = common.mim_cap(library, w=21, l=21)
 capm_left = common.boxes(unit, "capm")[0][0]
 sheet = common.boxes(unit, "met3")[0]
 strip = max(common.boxes(unit, "met4"), key=lambda box: box[0])

@@ -1,6 +1,6 @@
 # Sampling switch
 
-The sampling switch (cells/sampling_switch.spice) is a bootstrapped nfet_01v8 of W = 12 um, L = 0.15 um in two fingers, in an isolated p-well inside a deep n-well on vdd. A 1.25 pF boost capacitor of two cap_mim_m3_1 units is charged in hold by a threshold-drop charger to about 0.7 vdd and is placed between the input and the switch gate in track. The gate rises at 0.4 to 1.4 V/ns over the corners, so after a rising input step the switch turns on as a follower. The p-well follows the lower of vin and hold in track and is pulled to vss in hold once the gate is below about 0.5 V. The cascodes that protect the discharge and start devices have their gates on a bias below vdd, and a small lvt pfet and capacitor return the switch's charge to hold at the end of the hold edge. The hold capacitor (cells/hold_cap.spice) is four 0.5 pF units with the capm plate (c0) on hold.
+The sampling switch (cells/sampling_switch.spice) is a bootstrapped nfet_01v8 of W = 12 um, L = 0.15 um in two fingers, in an isolated p-well inside a deep n-well on vdd. A 1.8 pF boost capacitor of two cap_mim_m3_1 units (21 um square) is charged in hold by a threshold-drop charger to about 0.7 vdd and is placed between the input and the switch gate in track. The gate rises at 0.4 to 1.4 V/ns over the corners, so after a rising input step the switch turns on as a follower. The p-well follows the lower of vin and hold in track and is pulled to vss in hold once the gate is below about 0.5 V. The cascodes that protect the discharge and start devices have their gates on a bias below vdd, and a small lvt pfet and capacitor return the switch's charge to hold at the end of the hold edge. The hold capacitor (cells/hold_cap.spice) is four 0.5 pF units with the capm plate (c0) on hold.
 
 ## Ports
 
@@ -56,7 +56,7 @@ The charger draws about 0.5 pC in each hold phase and cannot share that bias. It
 
 ## Sleep and wake
 
-While bias_en is low, track is held low, the gate and the well sit at vss and strobe stays high. start stays asserted, so xpass connects top to the discharged gate and the boost capacitor is emptied. The charger's drain and gate are held at vss by xcharge_clamp, so the charger is off and leaks top towards vss instead of towards vdd. After wake the charger refills top in the first hold phase. The charger current then comes through the nand output (charge_on) and xcharge_feed, which limit the rush that would otherwise lift bottom through the 1.25 pF capacitor.
+While bias_en is low, track is held low, the gate and the well sit at vss and strobe stays high. start stays asserted, so xpass connects top to the discharged gate and the boost capacitor is emptied. The charger's drain and gate are held at vss by xcharge_clamp, so the charger is off and leaks top towards vss instead of towards vdd. After wake the charger refills top in the first hold phase. The charger current then comes through the nand output (charge_on) and xcharge_feed, which limit the rush that would otherwise lift bottom through the boost capacitor.
 
 Sleep acts on the switch only through the gate-low interlock, as a hold edge does. start and the bottom-plate clamp take sleep together with gate_low (two o21a cells), and charge_on is a nand of sleep and gate_low. A sleep that begins in the middle of a track phase therefore first discharges the gate, then clamps the bottom plate, and only then lets charge_supply fall.
 
@@ -86,7 +86,7 @@ The areas and perimeters are those of the p-well boxes that layout/sampling_swit
 | sleep entered during track pulls the bottom plate to vss under a boosted gate, and drops charge_supply under the bottom-plate well | sleep acts only through gate_low, charge_on waits for gate_low, xcharge_clamp holds charge_supply in sleep | sleep_pair_v and junction_fwd_v over a 2 ns en runt mid-track at 1.6 V through the sequencer |
 | fast transistors with high resistors and capacitors leave the starter cascode's well 0.32 V above pass_gate at the first hold edge after wake | xstart_cas 2 um | junction_fwd_v at ff_rc_high (crossings) |
 | once drawn, the bottom plate lags the gate at the hold edge at ss | xpass_off 1.26 um | junction_fwd_v on the extracted switch |
-| the gate discharge leaves saturation once the gate is below about 1.2 V, so the gate falls more slowly at low levels and the switch opens later there (review C1) | xdis_source mirrored from the cascode bias, with xdis as its switch, and xpass_off 1.5 um so the bottom plate keeps up | aperture_spread_ns of the aperture bench |
+| the gate discharge leaves saturation once the gate is below about 1.2 V, so the gate falls more slowly at low levels and the switch opens later there (review C1) | xdis_source mirrored from the cascode bias, with xdis as its switch, xpass_off 1.5 um so the bottom plate keeps up, and boost units 21 um square so the boost and the on-resistance move less with the level | aperture_spread_ns of the aperture bench |
 | once drawn, the wiring takes boost from the gate and the on-resistance reaches 365 ohm at ss | switch 12 um, boost units 17.5 um square, pedestal capacitor 1.7 um square | switch_on_resistance on the extracted switch |
 
 ## Results
@@ -101,35 +101,35 @@ From `signoff sim signoff/isahold.toml stress` at each corner:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| max_pair_v (V) | 1.769 | 1.705 | 1.845 |
-| sleep_pair_v (V) | 1.716 | 1.663 | 1.755 |
-| gate_hold_v (V) | 1.049 | 0.993 | 1.210 |
-| gate_body_v (V) | 1.576 | 1.424 | 1.658 |
-| junction_fwd_v (V) | 0.257 | 0.268 | 0.246 |
-| boost_v (V) | 2.573 | 2.506 | 2.650 |
-| first_boost_v (V) | 2.566 | 2.501 | 2.642 |
-| rewake_boost_v (V) | 2.406 | 2.409 | 2.385 |
-| strobe_margin_ns (ns) | 1.77 | 3.16 | 1.08 |
+| max_pair_v (V) | 1.767 | 1.705 | 1.842 |
+| sleep_pair_v (V) | 1.713 | 1.680 | 1.755 |
+| gate_hold_v (V) | 1.083 | 1.015 | 1.206 |
+| gate_body_v (V) | 1.629 | 1.472 | 1.723 |
+| junction_fwd_v (V) | 0.273 | 0.279 | 0.258 |
+| boost_v (V) | 2.617 | 2.532 | 2.718 |
+| first_boost_v (V) | 2.610 | 2.527 | 2.710 |
+| rewake_boost_v (V) | 2.388 | 2.397 | 2.368 |
+| strobe_margin_ns (ns) | 1.77 | 3.16 | 1.07 |
 | switch_wells, worst error of the well estimates (%) | 0.3 | 3.4 | 6.4 |
 
 From `signoff run signoff/sampling_switch.toml` (switch_ron bench: the change of vin minus hold when 100 uA is drawn from hold in mid-track):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| on-resistance at 0.2, 0.9, 1.6 V (ohm) | 146, 176, 187 | 224, 266, 288 | 116, 158, 166 |
+| on-resistance at 0.2, 0.9, 1.6 V (ohm) | 141, 155, 162 | 169, 229, 252 | 117, 137, 141 |
 
-The drawn switch is 4300 um2 with 443 fF of extracted wiring capacitance. At ff with high resistors and capacitors (signoff/crossings.toml) the stress bench gives 1.843 V across a pair and 0.254 V of junction forward bias.
+The drawn switch is 4951 um2 with 475 fF of extracted wiring capacitance. At ff with high resistors and capacitors (signoff/crossings.toml) the stress bench gives 1.840 V across a pair and 0.266 V of junction forward bias.
 
 The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --samples 0`) gives the pedestal and the held error of the whole macro:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | 0.47, -0.69, -2.04 | 1.13, 0.24, -0.82 | -0.95, -1.81, -2.70 |
-| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | 0.72, -0.06, 0.34 | 1.59, 1.03, 2.10 | 0.23, -1.00, 0.88 |
+| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | -0.38, -1.11, -2.39 | 0.45, -0.40, -1.06 | -1.45, -2.57, -3.41 |
+| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | -0.13, -0.48, -0.01 | 0.91, 0.39, 1.85 | -0.33, -1.76, 0.17 |
 
-The aperture bench (benches/aperture.spice) runs the core with the DAC load, the input through 200 ohm and the clock through a kit buf_2. The input passes 0.2, 0.55, 0.9, 1.25 and 1.6 V by rising and falling 5 mV/ns ramps at the hold edge, and each level is also held still. The effective sampling instant is the held value minus the still held value over the slope, against the falling clock edge at the macro, and aperture_spread_ns is the largest minus the smallest of the ten. The spread is 0.686, 0.664 and 0.754 ns at tt, ss and ff, against the row's 0.1 ns. Most of it is a step of about 0.5 ns between 0.9 and 1.25 V that comes from the buffer (Sampling instant moves with the input level), and the switch's own part is about 0.15 ns at tt.
+The aperture bench (benches/aperture.spice) runs the core with the DAC load, the input through 200 ohm and the clock through a kit buf_2. The input passes 0.2, 0.55, 0.9, 1.25 and 1.6 V by rising and falling 5 mV/ns ramps at the hold edge, and each level is also held still. The effective sampling instant is the held value minus the still held value over the slope, against the falling clock edge at the macro, and aperture_spread_ns is the largest minus the smallest of the ten. The spread is 0.669, 0.620 and 0.733 ns at tt, ss and ff, against the row's 0.1 ns. Most of it is a step of about 0.5 ns between 0.9 and 1.25 V that comes from the buffer (Sampling instant moves with the input level).
 
-In the whole sign-off run (drawn core extracted, bias schematic) the sleep bench gives 1.45, 1.69 and 2.73 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
+With the drawn core extracted and the bias from its schematic, the sleep bench gives 1.48, 1.71 and 2.74 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
 
 A scratch transient of the first build's 9 um schematic switch gave a gate rise of 0.82 / 0.40 / 1.39 V/ns and acquisition to 0.1 mV in 13.2 / 22.2 / 9.5 ns. It was not repeated on the 12 um drawn switch.
 
@@ -137,6 +137,6 @@ A scratch transient of the first build's 9 um schematic switch gave a gate rise 
 
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
-- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level. The pedestal at 1.5 V at ff is -2.7 mV in the macro, within the 3 mV budgeted for it, with little margin.
-- aperture_spread is missed at every corner. The buffer's step between the P-pair and N-pair levels must go first, and the threshold-drop charger's top-up of the boost at low levels in track then sets the tracking lag's spread (on-resistance 146 to 187 ohm over the range at tt).
+- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level. The larger boost capacitor leaves the pedestal at -3.4 mV at 1.5 V at ff in the macro, over the 3 mV budgeted for it.
+- aperture_spread is missed at every corner. The buffer's step between the P-pair and N-pair levels must go first, and the threshold-drop charger's top-up of the boost at low levels in track then sets the tracking lag's spread (on-resistance 169 to 252 ohm over the range at ss).
 - The p-well junctions are carried as estimated capacitance to vdd, not as kit diodes, so a forward-biased well shows in junction_fwd_v but draws no current.

@@ -25,8 +25,9 @@ Switch-alone figures are from the scratch transient above, with the extracted ne
 | 6 | attempt 5 with xtie at 4 um, or xpass_off at 1.8 or 1.5 um | | junction at ss 0.288, 0.240, 0.267 V; boost at ss down by 9 mV at 1.5 um |
 | 7 | attempt 5 with xpass_off at 1.5 um, drawn | 0.227 / 0.287 / 0.278 | core 0.686 / 0.664 / 0.754 ns; junction_fwd_v 0.257 / 0.268 / 0.246 V, 0.254 V at ff with high resistors and capacitors |
 | 8 | attempt 7 with the charger's gate held 0.8 V below charge_supply in track by an ideal source | 0.158 / 0.330 / 0.134 | not built, ss worse |
+| 9 | attempt 7 with the boost units at 21 um square instead of 17.5 um, drawn | 0.141 / 0.199 / 0.176 | core 0.669 / 0.620 / 0.733 ns; junction_fwd_v 0.273 / 0.279 / 0.258 V, 0.266 V at ff with high resistors and capacitors; on-resistance at ss 252 ohm |
 
-In attempt 4 the junction that failed was the bottom-plate well against the gate diffusion of xtie, at the first hold edge after the wake that follows the sleep entered mid-track. The mirrored source keeps its current while the gate falls through the last volt, where the old triode device slowed down, so the gate outran the bottom plate. Attempt 6 with xpass_off at 1.5 um is the design now in cells/sampling_switch.spice (attempt 7 below). It costs 12 ohm of on-resistance at ss (288 ohm against 300), and its larger n-well on top, with the lower boost, widens the on-resistance's spread over the range from 31 to 41 ohm at tt.
+In attempt 4 the junction that failed was the bottom-plate well against the gate diffusion of xtie, at the first hold edge after the wake that follows the sleep entered mid-track. The mirrored source keeps its current while the gate falls through the last volt, where the old triode device slowed down, so the gate outran the bottom plate. xpass_off at 1.5 um (attempt 7) cost 12 ohm of on-resistance at ss (288 ohm against 300), and its larger n-well on top, with the lower boost, widened the on-resistance's spread over the range from 31 to 41 ohm at tt. Attempt 9, with the larger boost capacitor, is the design now in cells/sampling_switch.spice. It raises the boost, so the parasitic capacitance on gate and top takes a smaller share of it, and it adds 650 um2 to the switch (4951 um2).
 
 ## Result
 
@@ -35,12 +36,12 @@ The core figures before the change at ss and ff come from the tt run's deck of t
 | figure (extracted) | tt | ss | ff |
 |---|---|---|---|
 | aperture_spread_ns, switch alone, before | 0.236 | 0.205 | 0.745 |
-| aperture_spread_ns, switch alone, after (attempt 7) | 0.227 | 0.287 | 0.278 |
+| aperture_spread_ns, switch alone, after | 0.141 | 0.199 | 0.176 |
 | aperture_spread_ns, core, before | 0.689 | 0.625 | 1.123 |
-| aperture_spread_ns, core, after | 0.686 | 0.664 | 0.754 |
-| junction_fwd_v (V), after | 0.257 | 0.268 | 0.246 |
-| switch_on_resistance at 0.2, 0.9, 1.6 V (ohm), after | 146, 176, 187 | 224, 266, 288 | 116, 158, 166 |
+| aperture_spread_ns, core, after | 0.669 | 0.620 | 0.733 |
+| junction_fwd_v (V), after | 0.273 | 0.279 | 0.258 |
+| switch_on_resistance at 0.2, 0.9, 1.6 V (ohm), after | 141, 155, 162 | 169, 229, 252 | 117, 137, 141 |
 
-The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.278 ns for the switch alone). At tt and ss the tracking lag now sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 41 ohm at tt and 64 ohm at ss over the range, about 0.1 and 0.15 ns with the 2.4 pF hold node. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged.
+The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.176 ns for the switch alone). At ss the tracking lag sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 83 ohm over the range at ss, because the charger still tops up the boost at low levels. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged. The model bench at tt on attempt 7 gave a transistor tone (15 cycles in 32 samples) of 48.9 dB SFDR, against 49.2 dB before.
 
-The row stays missed until the buffer's output follows hold more closely in track, or its P pair carries less gate charge on hold. A larger hold capacitor would shrink the step in proportion and add to the tracking time constant. After that, the boost must be made flat over the range. Keeping the threshold-drop charger from topping up the boost capacitor in track at low levels (attempt 8) helps at tt and ff, but at ss the boost still falls with the level through the parasitic capacitance on gate and top, and the lower boost leaves the on-resistance more sensitive to it. A real version must also keep charge_supply within 0.3 V of the bottom plate and within 1.89 V of top.
+The row stays missed until the buffer's output follows hold more closely in track, or its P pair carries less gate charge on hold. A larger hold capacitor would shrink the step in proportion and add to the tracking time constant. After that, the boost must be made flat over the range. Keeping the threshold-drop charger from topping up the boost capacitor in track at low levels (attempt 8) helps at tt and ff, but at ss the boost still falls with the level through the parasitic capacitance on gate and top. A real version must also keep charge_supply within 0.3 V of the bottom plate and within 1.89 V of top.
