@@ -42,6 +42,6 @@ The core figures before the change at ss and ff come from the tt run's deck of t
 | junction_fwd_v (V), after | 0.273 | 0.279 | 0.258 |
 | switch_on_resistance at 0.2, 0.9, 1.6 V (ohm), after | 141, 155, 162 | 169, 229, 252 | 117, 137, 141 |
 
-The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.176 ns for the switch alone). At ss the tracking lag sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 83 ohm over the range at ss, because the charger still tops up the boost at low levels. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged. The model bench at tt on attempt 7 gave a transistor tone (15 cycles in 32 samples) of 48.9 dB SFDR, against 49.2 dB before.
+The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.176 ns for the switch alone). At ss the tracking lag sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 83 ohm over the range at ss, because the charger still tops up the boost at low levels. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged. The model bench at tt gave a transistor tone (15 cycles in 32 samples) of 49.1 dB SFDR on attempt 9 and 48.9 dB on attempt 7, against 49.2 dB before.
 
 The row stays missed until the buffer's output follows hold more closely in track, or its P pair carries less gate charge on hold. A larger hold capacitor would shrink the step in proportion and add to the tracking time constant. After that, the boost must be made flat over the range. Keeping the threshold-drop charger from topping up the boost capacitor in track at low levels (attempt 8) helps at tt and ff, but at ss the boost still falls with the level through the parasitic capacitance on gate and top. A real version must also keep charge_supply within 0.3 V of the bottom plate and within 1.89 V of top.
