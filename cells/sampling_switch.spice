@@ -44,8 +44,8 @@ xpedestal hold release hold vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0
 xpedestal_cap hold release sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ about 6.5 fF, the level-independent part at tt
 
 * boost capacitor
-xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xboost0 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xboost1 top bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xin vin gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the bottom plate at the gate rise rate
 xbottom_off bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the bottom plate while the top plate recharges
 
@@ -60,7 +60,7 @@ xcharge_clamp charge_supply charge_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 * top plate to gate
 xpass gate pass_gate top top sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ gate rise 0.5 to 0.7 V/ns at tt, lvt keeps 0.25 V/ns at ss
-xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ lvt turns xpass off early in the hold edge, w=1.5 so the bottom plate keeps up with the mirrored discharge at ss
+xpass_off pass_gate gate top top sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ lvt turns xpass off early in the hold edge, w=1.26 so the bottom plate keeps up with the gate at ss once drawn
 xpass_on pass_gate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pass_gate on the bottom plate in track
 
 * starter
@@ -69,12 +69,9 @@ xstart_on start_stack start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * gate discharge
 * the discharge stays on for two delay cells after track begins, so the starter's kick on pass_gate cannot pull the gate below vss
-* the hold edge draws a current mirrored from the cascode bias, which stays saturated at every input level,
-* so the gate falls at the same rate and the switch opens at the same instant over the whole range
 xtie gate pass_gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drags the bottom plate down with the gate, within 0.25 V
 xdis_cas gate cascode_gate discharge discharge sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small source node so the first charge share is small
-xdis discharge discharge_on discharge_source vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch only, l=1 keeps the row spacing, w=3 keeps the drop near 0.1 V
-xdis_source discharge_source cascode_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 times xcascode_down2, saturated from 0.3 V, l=1 so the bottom plate keeps up at ff
+xdis discharge discharge_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=1 slows the hold edge so pass_gate and the bottom plate keep up
 xdis_low discharge release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, ramps the last 0.5 V of the gate over about 1 ns
 xdis_clamp discharge settled vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at vss through hold and the start of track
 xsense gate cascode_gate gate_sense discharge sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracks the falling gate into three gate inputs

@@ -24,14 +24,13 @@ MOS = {
     "xcharge_bleed2": ("nfet_01v8", 0.42, 1, 1, "charge_mid charge_mid vss vss"),
     "xcharge_clamp": ("nfet_01v8", 0.42, 0.15, 1, "charge_supply charge_off vss vss"),
     "xpass": ("pfet_01v8_lvt", 0.7, 0.35, 1, "gate pass_gate top top"),
-    "xpass_off": ("pfet_01v8_lvt", 1.5, 0.35, 1, "pass_gate gate top top"),
+    "xpass_off": ("pfet_01v8_lvt", 1.26, 0.35, 1, "pass_gate gate top top"),
     "xpass_on": ("nfet_01v8", 0.42, 0.15, 1, "pass_gate gate bottom bottom"),
     "xstart_cas": ("nfet_01v8", 2, 0.15, 1, "pass_gate cascode_gate start_stack start_stack"),
     "xstart_on": ("nfet_01v8", 0.42, 0.15, 1, "start_stack start vss vss"),
     "xtie": ("nfet_01v8", 2, 0.15, 1, "gate pass_gate bottom bottom"),
     "xdis_cas": ("nfet_01v8", 1, 0.15, 1, "gate cascode_gate discharge discharge"),
-    "xdis": ("nfet_01v8", 3, 1, 1, "discharge discharge_on discharge_source vss"),
-    "xdis_source": ("nfet_01v8", 8, 1, 1, "discharge_source cascode_mid vss vss"),
+    "xdis": ("nfet_01v8", 0.42, 1, 1, "discharge discharge_on vss vss"),
     "xdis_low": ("nfet_01v8", 0.42, 0.5, 1, "discharge release vss vss"),
     "xdis_clamp": ("nfet_01v8", 1, 0.15, 1, "discharge settled vss vss"),
     "xsense": ("nfet_01v8", 2, 0.15, 1, "gate cascode_gate gate_sense discharge"),
@@ -87,7 +86,7 @@ WELLS = [
 SHARED = {"xpass": "top", "xpass_off": "top", "xcharge_feed": "vdd", "xcascode_up": "vdd"}
 
 R3 = ["xwell_off", "xcascode_down2", "xcascode_down", "xbottom_off", "xcharge_clamp", "xcharge_bleed",
-      "xcharge_bleed2", "xdis", "xdis_low", "xdis_clamp", "xstart_on", "xdis_source"]
+      "xcharge_bleed2", "xdis", "xdis_low", "xdis_clamp", "xstart_on"]
 
 # routing channels from c0 over the pfets down to c3 over the kit cells, tracks listed from the top,
 # with "/" between nets that share one
@@ -95,8 +94,8 @@ CHANNELS = {
     "c0": ["release", "pass_gate", "gate", "vss"],
     "c1": ["vdd", "charge_on", "top", "hold", "gate", "pass_gate", "charge_supply", "cascode_gate", "bottom", "gate_low"],
     "c2": ["vin", "hold", "pair_mid/gate_sense", "gate", "pass_gate", "top", "well", "bottom", "charge_supply",
-           "discharge", "discharge_source", "start_stack", "cascode_gate", "cascode_mid/charge_mid", "vss"],
-    "c3": ["cascode_mid", "charge_off", "release", "bottom_low", "start", "discharge_on", "settled", "gate_low", "gate_sense",
+           "discharge", "start_stack", "cascode_gate", "cascode_mid/charge_mid", "vss"],
+    "c3": ["charge_off", "release", "bottom_low", "start", "discharge_on", "settled", "gate_low", "gate_sense",
            "charge_on", "sleep", "track/gate_low_late", "track_b/strobe", "clk/track_delay/track_late", "bias_en"],
 }
 PITCH = {"met2": 0.55, "met3": 0.8}
@@ -380,7 +379,6 @@ riser("top", column + 0.71, ["c2", "c1"])
 riser("gate_sense", placed["xsense"].origin[0] + 1.3, ["c2", "c3"], "met4")
 riser("charge_on", column + 2.51, ["c3", "c1"], "met4")
 riser("release", X0 - 2.5, ["c3", "c0"], "met4")
-riser("cascode_mid", placed["xcascode_down"].origin[0] + 4.7, ["c2", "c3"], "met4")
 riser("pass_gate", column - 1.15, ["c1", "c0"])
 riser("gate", column + 1.6, ["c1", "c0"])
 
@@ -396,7 +394,7 @@ for kind, wired in LOGIC:
 logic_right = x
 
 # boost capacitor: two units turned to face each other, plates joined by a met4 spine, one met3 sheet below
-unit = common.mim_cap(library, w=21, l=21)
+unit = common.mim_cap(library, w=17.5, l=17.5)
 capm_left = common.boxes(unit, "capm")[0][0]
 sheet = common.boxes(unit, "met3")[0]
 strip = max(common.boxes(unit, "met4"), key=lambda box: box[0])

@@ -27,20 +27,22 @@ Switch-alone figures are from the scratch transient above, with the extracted ne
 | 8 | attempt 7 with the charger's gate held 0.8 V below charge_supply in track by an ideal source | 0.158 / 0.330 / 0.134 | not built, ss worse |
 | 9 | attempt 7 with the boost units at 21 um square instead of 17.5 um, drawn | 0.141 / 0.199 / 0.176 | core 0.669 / 0.620 / 0.733 ns; junction_fwd_v 0.273 / 0.279 / 0.258 V, 0.266 V at ff with high resistors and capacitors; on-resistance at ss 252 ohm |
 
-In attempt 4 the junction that failed was the bottom-plate well against the gate diffusion of xtie, at the first hold edge after the wake that follows the sleep entered mid-track. The mirrored source keeps its current while the gate falls through the last volt, where the old triode device slowed down, so the gate outran the bottom plate. xpass_off at 1.5 um (attempt 7) cost 12 ohm of on-resistance at ss (288 ohm against 300), and its larger n-well on top, with the lower boost, widened the on-resistance's spread over the range from 31 to 41 ohm at tt. Attempt 9, with the larger boost capacitor, is the design now in cells/sampling_switch.spice. It raises the boost, so the parasitic capacitance on gate and top takes a smaller share of it, and it adds 650 um2 to the switch (4951 um2).
+In attempt 4 the junction that failed was the bottom-plate well against the gate diffusion of xtie, at the first hold edge after the wake that follows the sleep entered mid-track. The mirrored source keeps its current while the gate falls through the last volt, where the old triode device slowed down, so the gate outran the bottom plate. xpass_off at 1.5 um (attempt 7) cost 12 ohm of on-resistance at ss (288 ohm against 300), and its larger n-well on top, with the lower boost, widened the on-resistance's spread over the range from 31 to 41 ohm at tt. Attempt 9, with the larger boost capacitor, raises the boost, so the parasitic capacitance on gate and top takes a smaller share of it, and it adds 650 um2 to the switch (4951 um2).
+
+Attempt 9 was not kept. A `signoff sim signoff/crossings.toml stress` run of it at the five crossings gave 0.341 V of junction forward bias at ss, 1.89 V and 0 C against the 0.3 V of switch_junction (0.215 to 0.275 V at the other four, 1.862 V at most across a pair), where the switch as first drawn gives 0.257 V. There the mirrored discharge current is at its largest against the bottom plate's pull-down, so the gate again outruns the bottom plate. cells/sampling_switch.spice keeps the switch as first drawn, with the triode discharge, and the aperture bench and its row stand on that switch.
 
 ## Result
 
-The core figures before the change at ss and ff come from the tt run's deck of the aperture bench with the kit's ss and ff models, supply and temperature put in, on the same extracted netlists.
+Attempt 9 against the switch as first drawn. The core figures of the first switch at ss and ff come from the tt run's deck of the aperture bench with the kit's ss and ff models, supply and temperature put in, on the same extracted netlists.
 
 | figure (extracted) | tt | ss | ff |
 |---|---|---|---|
 | aperture_spread_ns, switch alone, before | 0.236 | 0.205 | 0.745 |
-| aperture_spread_ns, switch alone, after | 0.141 | 0.199 | 0.176 |
+| aperture_spread_ns, switch alone, attempt 9 | 0.141 | 0.199 | 0.176 |
 | aperture_spread_ns, core, before | 0.689 | 0.625 | 1.123 |
-| aperture_spread_ns, core, after | 0.669 | 0.620 | 0.733 |
-| junction_fwd_v (V), after | 0.273 | 0.279 | 0.258 |
-| switch_on_resistance at 0.2, 0.9, 1.6 V (ohm), after | 141, 155, 162 | 169, 229, 252 | 117, 137, 141 |
+| aperture_spread_ns, core, attempt 9 | 0.669 | 0.620 | 0.733 |
+| junction_fwd_v (V), attempt 9 | 0.273 | 0.279 | 0.258 |
+| switch_on_resistance at 0.2, 0.9, 1.6 V (ohm), attempt 9 | 141, 155, 162 | 169, 229, 252 | 117, 137, 141 |
 
 The level-independent discharge removes the slow fall at low levels, which was worst at ff (0.745 to 0.176 ns for the switch alone). At ss the tracking lag sets the switch's part, with 0.2 V the latest level at every corner: the on-resistance moves by 83 ohm over the range at ss, because the charger still tops up the boost at low levels. The core's spread hardly moves at tt and ss, because the buffer's step of about 0.5 ns is unchanged. The model bench at tt gave a transistor tone (15 cycles in 32 samples) of 49.1 dB SFDR on attempt 9 and 48.9 dB on attempt 7, against 49.2 dB before.
 
