@@ -128,7 +128,12 @@ In the whole sign-off run (drawn core extracted, bias schematic) the sleep bench
 
 A scratch transient of the first build's 9 um schematic switch gave a gate rise of 0.82 / 0.40 / 1.39 V/ns and acquisition to 0.1 mV in 13.2 / 22.2 / 9.5 ns. It was not repeated on the 12 um drawn switch.
 
+The aperture bench (benches/aperture.spice) passes 0.2, 0.55, 0.9, 1.25 and 1.6 V by rising and falling 5 mV/ns ramps at the hold edge and holds the same levels still. The effective sampling instant at each level and direction is the held value minus the still held value over the slope, against the falling clock edge at the macro, so it holds the turn-off and the tracking lag together. Its spread is the project row aperture_spread (at most 0.1 ns), which is missed (Sampling instant moves with the input level).
+
 ## Open items
+
+- The sampling instant moves with level by about 0.7 ns. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
+- The drawn switch couples vin to hold through 2.6 fF of wiring, so a 1.2 V input step during hold moves the held node by 1.42 mV at tt (offset bench without mismatch, `signoff sim signoff/isahold.toml offset --samples 0`, extracted switch), against 0.05 mV on the schematic and the 0.25 mV of the architecture.
 
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
