@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := hold_cap sampling_switch buffer
 
-.PHONY: all function tables test bench venv layout crossings logic flow curves
+.PHONY: all function tables test bench venv layout crossings logic flow curves linearity-curves
 
 all: function
 
@@ -63,6 +63,10 @@ curves: build/sequencer.vvp $(SEQUENCER_CELLS) layout build/venv/ready
 	signoff sim signoff/isahold.toml gm_held_tail --corner tt
 	signoff sim signoff/isahold.toml offset --corner tt -j 3
 	$(PYTHON) scripts/datasheet_curves.py
+
+# linearity curves from the whole run's folders, after make test
+linearity-curves: build/venv/ready
+	$(PYTHON) scripts/linearity_curves.py --runs build/signoff/isahold/spec
 
 tables: build/venv/ready
 	$(PYTHON) scripts/gmid.py

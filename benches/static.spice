@@ -39,6 +39,22 @@ let error_span_mv = 1000*(vecmax(error) - vecmin(error))
 let gain_error_pct = 100*slope
 let offset_0p9_mv = 1000*(error_mean + slope*(0.9 - level_mean))
 print static_error_mv error_span_mv gain_error_pct offset_0p9_mv
+
+* residual at the levels through the hand-over, between sweep points where a level falls between them
+set levels = ( 0.2 0.6 1.0 1.2 1.35 1.5 1.6 )
+set tags = ( "0p2" "0p6" "1p0" "1p2" "1p35" "1p5" "1p6" )
+let k = 1
+repeat 7
+  let position = ($levels[$&k] - 0.2)/0.02
+  let below = floor(position + 1e-6)
+  if below > length(level) - 2
+    let below = length(level) - 2
+  end
+  let share = position - below
+  let residual_mv = 1000*(residual[below] + share*(residual[below + 1] - residual[below]))
+  echo "residual_$tags[$&k]_mv = $&residual_mv"
+  let k = k + 1
+end
 wrdata static.txt error
 .endc
 .end

@@ -194,7 +194,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The buffer's output minus its input bends where the pairs hand over, so a low-frequency full-scale tone reads 60.3 dB on the hold node but 56.2 dB at the DAC.
      - serious
      - Measured, not mended. At tt the PMOS cascodes of the summing stage end on nodes 0.5 V apart, so the top mirror's output is 0.35% off its input and the N pair must correct that alone; at ff the summing stage's PMOS side runs out of room where the N pair carries. A low-threshold top mirror mends tt and ss (0.27 and 0.29 mV drawn) and makes ff worse (2.73 mV), so it was not kept (Buffer output bends where the pairs hand over).
-     - static bench (a dc sweep of the buffer in unity gain): largest residual from the best line, whole run @STATIC@ mV against the 0.2 mV of the architecture, printed without a row. The model's held value now carries this error, so its SFDR holds the bend.
+     - static bench (a dc sweep of the buffer in unity gain), project row ``static_error`` (at most 0.2 mV): whole run @STATIC@ mV. Missed and listed in signoff/pending, with three attempts recorded. The model's held value now carries this error, so its SFDR holds the bend.
    * - C3
      - The noise bench counted the sampled noise twice and ran at 0.9 V alone.
      - serious
@@ -214,7 +214,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The model took the aperture from rising ramps only.
      - moderate
      - The track run passes each level by a rising and then a falling ramp, and the model takes the aperture of the input's direction at each hold edge.
-     - model bench, tested on a tone with the aperture in one direction only. Whole run at tt: the transistors' short tone @TONE_T@ dB, the model @TONE_M@ dB for the same tone.
+     - model bench, tested on a tone with the aperture in one direction only. Project rows ``transistor_tone`` (at least 62 dB) and ``tone_model_gap`` (at most 3 dB) at tt. Whole run: the transistors' short tone @TONE_T@ dB, the model @TONE_M@ dB for the same tone. The tone is missed and listed in signoff/pending with the SFDR stretch row, whose three attempts are recorded (SFDR near Nyquist below the stretch row).
    * - C7
      - A 30 ns tail after the DAC kick in one direction.
      - moderate
@@ -234,7 +234,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The N path's offset differs from the P path's from die to die, so the bend where the pairs hand over is random.
      - serious
      - Measured, not mended: a trim of the N path against the P path is not built.
-     - static bench over 30 fixed mismatch samples at tt, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives @MC_RANGE@ dB, @MC_3S@ dB as mean minus three sigma. Listed in signoff/pending.
+     - static bench over 30 fixed mismatch samples at tt, which prints each sample's residual at 0.2, 0.6, 1.0, 1.2, 1.35, 1.5 and 1.6 V, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives @MC_RANGE@ dB, @MC_3S@ dB as mean minus three sigma. The per-sample tone holds the static error of each sample and not its aperture, which the 30 samples do not run. Listed in signoff/pending.
 
 Open
 ----

@@ -93,14 +93,26 @@ def fit_parameters(runner, vdd, temperature):
     return parameters, {"unity": unity, "gains": gains}
 
 
-def transistor_tone(runner):
-    runner.run("tone", outputs=["tone.txt"])
-    time, (array, _) = read_columns(runner.folder / "tone.txt", 2)
-    cycles, samples = SHORT_TONE
+def tone_samples(path):
+    """The array's value at the end of each hold of the transistor tone."""
+    time, (array, _) = read_columns(path, 2)
+    _, samples = SHORT_TONE
     reads = 100e-9 + PERIOD * np.arange(1, samples + 1) + 99e-9
     if reads[-1] > time[-1]:
         raise RunError("the tone run stopped before its last sample")
     return np.interp(reads, time, array)
+
+
+def transistor_tone(runner):
+    runner.run("tone", outputs=["tone.txt"])
+    return tone_samples(runner.folder / "tone.txt")
+
+
+def tone_gap_db(model_db, transistor_db):
+    gap = abs(model_db - transistor_db)
+    if not np.isfinite(gap):
+        raise ValueError("a tone's SFDR is not finite")
+    return float(gap)
 
 
 def report(name, value):
@@ -155,8 +167,11 @@ def main():
     report("sfdr_fixed_instant_db", sfdr_db(held_tone(fixed, cycles, samples)))
     if corner == "tt":
         cycles, samples = SHORT_TONE
-        report("model_short_sfdr_db", sfdr_db(held_tone(parameters, cycles, samples)))
-        report("transistor_sfdr_db", sfdr_db(transistor_tone(runner)))
+        model_short = sfdr_db(held_tone(parameters, cycles, samples))
+        transistor = sfdr_db(transistor_tone(runner))
+        report("model_short_sfdr_db", model_short)
+        report("transistor_sfdr_db", transistor)
+        report("tone_gap_db", tone_gap_db(model_short, transistor))
     else:
         print(f"note: the transistor tone runs at tt only, not at {corner}")
 

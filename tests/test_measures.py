@@ -445,6 +445,9 @@ def test_static_error_known_bow(tmp_path, bow):
     assert run["static_error_mv"] == pytest.approx(1e3 * abs(bow) * (0.49 - mean), rel=0.005)
     assert run["gain_error_pct"] == pytest.approx(0.2, abs=0.002)
     assert run["offset_0p9_mv"] == pytest.approx(-3 + 1e3 * bow * mean, abs=0.01)
+    for tag, level in (("0p2", 0.2), ("1p0", 1.0), ("1p35", 1.35), ("1p6", 1.6)):
+        expected = 1e3 * bow * ((level - 0.9) ** 2 - mean)
+        assert run[f"residual_{tag}_mv"] == pytest.approx(expected, abs=0.002)
 
 
 def test_static_error_of_a_straight_line_is_zero(tmp_path):
@@ -455,7 +458,7 @@ def test_static_error_of_a_straight_line_is_zero(tmp_path):
 
 def test_static_error_missing_output_fails(tmp_path):
     run = simulate(tmp_path, "static", rename={"out": "output"})
-    assert_failed(run, "static_error_mv")
+    assert_failed(run, "static_error_mv", "residual_1p35_mv")
 
 
 # gm

@@ -193,6 +193,18 @@ def test_bench_fails_outside_signoff(tmp_path):
     assert "error" in result.stderr
 
 
+def test_tone_gap_is_the_same_in_either_order():
+    from model.bench import tone_gap_db
+    assert tone_gap_db(49.0, 53.5) == pytest.approx(4.5)
+    assert tone_gap_db(53.5, 49.0) == pytest.approx(4.5)
+
+
+def test_tone_gap_needs_finite_figures():
+    from model.bench import tone_gap_db
+    with pytest.raises(ValueError):
+        tone_gap_db(float("nan"), 50.0)
+
+
 def test_lag_fit_recovers_its_share_and_time():
     time = np.arange(0, 49e-9, 50e-12)
     values = 3e-3 - 2e-6 * time / 1e-9 + 1.1e-3 * np.exp(-time / 9e-9)
