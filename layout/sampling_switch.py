@@ -89,12 +89,12 @@ R3 = ["xwell_off", "xcascode_down2", "xcascode_down", "xbottom_off", "xcharge_cl
       "xcharge_bleed2", "xdis", "xdis_low", "xdis_clamp", "xstart_on"]
 
 # routing channels from c0 over the pfets down to c3 over the kit cells, tracks listed from the top,
-# with "/" between nets that share one
+# with "/" between nets that share one, and shield for the vss track between hold and vin
 CHANNELS = {
     "c0": ["release", "pass_gate", "gate", "vss"],
     "c1": ["vdd", "charge_on", "top", "hold", "gate", "pass_gate", "charge_supply", "cascode_gate", "bottom", "gate_low"],
-    "c2": ["vin", "hold", "pair_mid/gate_sense", "gate", "pass_gate", "top", "well", "bottom", "charge_supply",
-           "discharge", "start_stack", "cascode_gate", "cascode_mid/charge_mid", "vss"],
+    "c2": ["hold", "shield", "vin", "pair_mid/gate_sense", "gate", "pass_gate", "top", "well", "bottom",
+           "charge_supply", "discharge", "start_stack", "cascode_gate", "cascode_mid/charge_mid", "vss"],
     "c3": ["charge_off", "release", "bottom_low", "start", "discharge_on", "settled", "gate_low", "gate_sense",
            "charge_on", "sleep", "track/gate_low_late", "track_b/strobe", "clk/track_delay/track_late", "bias_en"],
 }
@@ -343,7 +343,7 @@ for name in R3:
     else:
         wire_device(name, "c3", "c2")
 
-# switch: vin on the outer strips, hold alone on the middle one and out to the left, gate from both ends
+# switch: vin on the outer strips, hold alone on the middle one and out to the left on met3, gate from both ends
 ring_box, pads, strips = terminals("xsw")
 drop("c2", "well", ring_box)
 drop("c2", "vin", strips[2])
@@ -356,9 +356,8 @@ for x in outer:
 strap("vin", "met2", [(outer[0], middle + 1.2), (outer[1], middle + 1.2)], width=0.2)
 hold_x = X0 - 0.8
 centre = (strips[1][0] + strips[1][2]) / 2
-stack("hold", centre, middle - 1.2, "met1", "met2")
-strap("hold", "met2", [(centre, middle - 1.2), (hold_x, middle - 1.2)], width=0.2)
-stack("hold", hold_x, middle - 1.2, "met2", "met3")
+stack("hold", centre, middle - 1.2, "met1", "met3")
+strap("hold", "met3", [(centre, middle - 1.2), (hold_x, middle - 1.2)])
 
 # deep n-well taps, from the gaps between the p-wells up to vdd
 gaps = [((first[2] + second[0]) / 2) for first, second in zip(list(pwells.values()), list(pwells.values())[1:])]
@@ -446,6 +445,12 @@ for channel in ("c0", "c2"):
 strap("vss", "met1", [(edge_left, 0), (edge_right, 0)], width=0.48)
 hold_y = track("c2", "hold")
 strap("hold", "met3", [(edge_left, hold_y), (hold_x, hold_y)])
+
+# vss shield between the hold and vin tracks, tied to the guard ring
+shield_y = track("c2", "shield")
+shield_end = max(accesses["c2", "hold"]) + 1.0
+common.rect(top, "met2", edge_left, shield_y - TRACK["met2"] / 2, shield_end, shield_y + TRACK["met2"] / 2)
+stack("vss", edge_left + 0.145, shield_y, "met1", "met2")
 draw_tracks()
 
 for channel, net in [("c2", "vin"), ("c3", "clk"), ("c3", "bias_en")]:

@@ -24,7 +24,7 @@ A planted fault, tests/cases/hold_cap_unit_unturned.patch, places one unit witho
 
 ## Sampling switch
 
-Three rows. At the top, the PMOS devices in n-wells with their tap rings. In the middle, the four isolated p-wells (well, bottom, discharge, start_stack), each around its own devices with its own tap, all in one deep n-well on vdd with an n-tap ring. At the bottom, the substrate NMOS devices turned over, above a row of the kit's standard cells (the gate-low interlock, the delays, the strobe buffer), with tap cells. Routing runs in four channels between the rows. The main switch (W = 12 um, two fingers) has vin on its outer strips and hold alone on the middle one, so hold leaves on one side only. The boost capacitor is two units turned to face each other with their plates joined by a met4 spine. A p-tap ring on vss surrounds the block, and the ports cross it.
+Three rows. At the top, the PMOS devices in n-wells with their tap rings. In the middle, the four isolated p-wells (well, bottom, discharge, start_stack), each around its own devices with its own tap, all in one deep n-well on vdd with an n-tap ring. At the bottom, the substrate NMOS devices turned over, above a row of the kit's standard cells (the gate-low interlock, the delays, the strobe buffer), with tap cells. Routing runs in four channels between the rows. The main switch (W = 12 um, two fingers) has vin on its outer strips and hold alone on the middle one, so hold leaves on one side only. Hold leaves the switch on met3 and takes the top track of the channel under the p-wells, with a vss track tied to the guard ring between it and vin, because neighbouring vin and hold tracks fed the input step in hold onto the held node (Hold-mode feedthrough of the drawn switch). The boost capacitor is two units turned to face each other with their plates joined by a met4 spine. A p-tap ring on vss surrounds the block, and the ports cross it.
 
 The wells' junctions to the deep n-well are not extracted (Magic's sky130 rules have no such diode), so the wells are ports and switch_wells in cells/isahold.spice loads them (Wells, in the switch's description).
 

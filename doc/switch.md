@@ -94,35 +94,38 @@ The stress bench (benches/stress.spice) runs the switch with hold_cap, 0.3 pF fo
 
 max_pair_v covers every terminal pair of the 13 devices with a terminal on gate, top or pass_gate, and of the boost capacitor, taken from a table of each device's terminals in the deck. The gate terminal of the three cascodes is cascode_gate and that of the charger is charge_supply, the nets those devices are on. junction_fwd_v covers the n+ diffusions of those devices against their wells, the p+ diffusions against the n-well on top, the wells against the deep n-well and the substrate diffusions of xwell_off, xbottom_off, xdis and xstart_on, 24 junctions in all. sleep_pair_v is the largest pair over the sleep entry, rewake_boost_v the boost at the first track after the second wake. strobe_margin_ns is the time from the gate crossing hold + 0.3 V to strobe crossing vdd/2, the smaller of a 1.6 V and a 0.2 V sample.
 
-From one whole `signoff run signoff/isahold.toml`:
+From `signoff sim signoff/isahold.toml stress --corner CORNER` at each corner, except the switch_wells row, which is from one whole `signoff run signoff/isahold.toml` before the shield track was added (the well boxes did not change):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| max_pair_v (V) | 1.769 | 1.691 | 1.845 |
+| max_pair_v (V) | 1.769 | 1.693 | 1.845 |
 | sleep_pair_v (V) | 1.711 | 1.661 | 1.755 |
-| gate_hold_v (V) | 1.069 | 1.007 | 1.210 |
-| gate_body_v (V) | 1.607 | 1.456 | 1.694 |
-| junction_fwd_v (V) | 0.210 | 0.268 | 0.215 |
-| boost_v (V) | 2.593 | 2.519 | 2.682 |
-| first_boost_v (V) | 2.587 | 2.514 | 2.674 |
+| gate_hold_v (V) | 1.066 | 1.004 | 1.210 |
+| gate_body_v (V) | 1.604 | 1.451 | 1.691 |
+| junction_fwd_v (V) | 0.211 | 0.268 | 0.213 |
+| boost_v (V) | 2.592 | 2.518 | 2.681 |
+| first_boost_v (V) | 2.586 | 2.513 | 2.673 |
 | rewake_boost_v (V) | 2.402 | 2.406 | 2.386 |
-| strobe_margin_ns (ns) | 1.89 | 3.33 | 0.94 |
+| strobe_margin_ns (ns) | 1.90 | 3.34 | 0.94 |
 | switch_wells, worst error of the well estimates (%) | 0.3 | 3.4 | 6.4 |
 
 From `signoff run signoff/sampling_switch.toml` (switch_ron bench: the change of vin minus hold when 100 uA is drawn from hold in mid-track):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| on-resistance at 0.2, 0.9, 1.6 V (ohm) | 143, 165, 174 | 200, 249, 270 | 115, 147, 154 |
+| on-resistance at 0.2, 0.9, 1.6 V (ohm) | 143, 165, 174 | 201, 250, 271 | 115, 147, 154 |
 
-The drawn switch is 4224 um2 with 433 fF of extracted wiring capacitance. The crossings (doc/crossings.md) give at most 1.859 V across a pair and 0.263 V of junction forward bias.
+The drawn switch is 4255 um2 with 436 fF of extracted wiring capacitance. The crossings (Crossings of the ranges) give at most 1.859 V across a pair and 0.263 V of junction forward bias. On the switch as now drawn, `signoff sim signoff/crossings.toml stress` gives 1.859 V and 0.258 V at ss_1v89_0c and 1.843 V and 0.234 V at ff_rc_high.
 
-The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --samples 0`) gives the pedestal and the held error of the whole macro:
+The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --corner CORNER --samples 0`) gives the pedestal, the held error and the feedthrough of the whole macro:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | 0.01, -0.93, -2.23 | 0.72, -0.04, -0.94 | -1.33, -2.31, -3.09 |
-| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | 0.25, -0.31, 0.15 | 1.19, 0.75, 1.98 | -0.18, -1.50, 0.48 |
+| pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | -0.62, -1.51, -2.10 | 0.17, -0.53, -0.82 | -2.02, -2.97, -2.96 |
+| at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | -0.38, -0.89, 0.28 | 0.63, 0.26, 2.10 | -0.88, -2.17, 0.62 |
+| feedthrough_mv, 1.2 V input step in hold (mV) | 1.14 | 0.99 | 1.00 |
+
+The feedthrough comes from 2.06 fF between vin and hold in the extracted switch, of which 1.84 fF is the switch device's own diffusion strips, which face each other across each gate, in an extraction of the device alone (Hold-mode feedthrough of the drawn switch).
 
 In the whole sign-off run (drawn core extracted, bias schematic) the sleep bench gives 1.45, 1.69 and 2.73 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
 
@@ -133,9 +136,9 @@ The aperture bench (benches/aperture.spice) passes 0.2, 0.55, 0.9, 1.25 and 1.6 
 ## Open items
 
 - The sampling instant moves with level by about 0.7 ns. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
-- The drawn switch couples vin to hold through 2.6 fF of wiring, so a 1.2 V input step during hold moves the held node by 1.42 mV at tt (offset bench without mismatch, `signoff sim signoff/isahold.toml offset --samples 0`, extracted switch), against 0.05 mV on the schematic and the 0.25 mV of the architecture.
+- A 1.2 V input step during hold moves the held node by 1.14 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold, such as two series halves with the node between them pulled to vss in hold.
 
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
-- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level, which leaves the pedestal at -3.1 mV at 1.5 V at ff in the macro, over the 3 mV budgeted for it; the offset rows still hold with mismatch.
+- The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level, which leaves the pedestal at -2.97 mV at 0.9 V and -2.96 mV at 1.5 V at ff in the macro, at the edge of the 3 mV budgeted for it. The offset rows still hold with mismatch, whose mean plus and minus three sigma over 30 samples at tt lies within -9.2 and 9.5 mV against 15 mV (`signoff sim signoff/isahold.toml offset --corner tt`).
 - The p-well junctions are carried as estimated capacitance to vdd, not as kit diodes, so a forward-biased well shows in junction_fwd_v but draws no current.
