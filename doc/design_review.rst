@@ -233,7 +233,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
    * - C10
      - The N path's offset differs from the P path's from die to die, so the bend where the pairs hand over is random.
      - serious
-     - Measured, not mended: a trim of the N path against the P path is not built.
+     - Measured, not mended. A 1 mV source in series with each device's gate, weighted by the kit's threshold mismatch, gives the P pair 60% of the bend's variance, the N pair 32% and the top mirror 6%. Five candidates with larger pairs gained at most 4.0 dB of mean minus three sigma on the schematic, and each that gained missed settling or dac_history, because the larger pairs lower the non-dominant pole and add gate charge on the hold node (Buffer static bend from mismatch). A trim of the N path against the P path is not built.
      - static bench over 30 fixed mismatch samples at tt, which prints each sample's residual at 0.2, 0.6, 1.0, 1.2, 1.35, 1.5 and 1.6 V, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives @MC_RANGE@ dB, @MC_3S@ dB as mean minus three sigma. The per-sample tone holds the static error of each sample and not its aperture, which the 30 samples do not run. Listed in signoff/pending.
 
 Open
