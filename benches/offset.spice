@@ -44,9 +44,13 @@ meas tran after_1p5 find v(xdut.hold) at=530e-9
 let pedestal_1p5_mv = 1000*(after_1p5 - before_1p5)
 
 * feedthrough of the 1.2 V input step at 730 ns into the held node, after its pedestal
+* the hold node's leakage droop is read after the step and taken out, because at ff it is
+* about 4 uV/ns, a quarter of a millivolt over the window
 meas tran before_step find v(xdut.hold) at=729.9e-9
+meas tran late_step find v(xdut.hold) at=760e-9
 meas tran after_step find v(xdut.hold) at=798e-9
-let feedthrough_mv = 1000*(after_step - before_step)
+let droop = (after_step - late_step)/38e-9
+let feedthrough_mv = 1000*(after_step - droop*(798e-9 - 729.9e-9) - before_step)
 
 print at_0p3_mv at_0p9_mv at_1p5_mv
 print pedestal_0p3_mv pedestal_0p9_mv pedestal_1p5_mv

@@ -174,7 +174,7 @@ The first build was read as netlists and simulated at the crossings of the range
 Fourth reading
 --------------
 
-The built macro was read as netlists, benches and curves, and run with cases its own benches did not hold: a near-Nyquist and a low-frequency full-scale tone on the extracted core, the gm bench at the skewed corners, and the earlier crossings. C1 to C10 are its faults. Figures marked "whole run" come from one whole ``signoff run signoff/isahold.toml`` of the present build (switch, hold capacitor and buffer extracted, bias schematic). The attempts behind each status are in the design notes named beside it.
+The built macro was read as netlists, benches and curves, and run with cases its own benches did not hold: a near-Nyquist and a low-frequency full-scale tone on the extracted core, the gm bench at the skewed corners, and the earlier crossings. C1 to C10 are its faults. Figures marked "whole run" come from the ``signoff run signoff/isahold.toml`` of one .ci/run of a clean clone of the present build (switch, hold capacitor and buffer extracted, bias schematic). The attempts behind each status are in the design notes named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -189,17 +189,17 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The hold-edge gate fall is referenced to vss through a long triode device, so near turn-off the gate falls at about half the rate at 0.2 V that it has at 0.9 and 1.6 V, and the switch opens later at low levels. A near-Nyquist tone on the extracted core gives about 49 dB SFDR at tt.
      - serious
      - A gate discharge mirrored from the cascode bias, so the gate falls at the same rate at every level, was drawn and made the switch's own spread level (0.236 / 0.205 / 0.745 ns to 0.141 / 0.199 / 0.176 ns at tt / ss / ff, the switch alone). It forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C, so it was not kept (Sampling instant moves with the input level). The aperture bench then showed that the larger part of the core's spread is the buffer's: its output lags hold in track, and after the edge the P pair's gate charge pushes hold by about 7% of that lag, about 0.5 ns at the levels the P pair carries and none above them.
-     - aperture bench, project row ``aperture_spread`` (at most 0.1 ns). Whole run: @APERTURE@ ns. Missed and listed in signoff/pending.
+     - aperture bench, project row ``aperture_spread`` (at most 0.1 ns). Whole run: 0.691 / 0.627 / 1.130 ns. Missed and listed in signoff/pending.
    * - C2
      - The buffer's output minus its input bends where the pairs hand over, so a low-frequency full-scale tone reads 60.3 dB on the hold node but 56.2 dB at the DAC.
      - serious
      - Measured, not mended. At tt the PMOS cascodes of the summing stage end on nodes 0.5 V apart, so the top mirror's output is 0.35% off its input and the N pair must correct that alone; at ff the summing stage's PMOS side runs out of room where the N pair carries. A low-threshold top mirror mends tt and ss (0.27 and 0.29 mV drawn) and makes ff worse (2.73 mV), so it was not kept (Buffer output bends where the pairs hand over).
-     - static bench (a dc sweep of the buffer in unity gain), project row ``static_error`` (at most 0.2 mV): whole run @STATIC@ mV. Missed and listed in signoff/pending, with three attempts recorded. The model's held value now carries this error, so its SFDR holds the bend.
+     - static bench (a dc sweep of the buffer in unity gain), project row ``static_error`` (at most 0.2 mV): whole run 0.63 / 0.71 / 2.02 mV. Missed and listed in signoff/pending, with three attempts recorded. The model's held value now carries this error, so its SFDR holds the bend.
    * - C3
      - The noise bench counted the sampled noise twice and ran at 0.9 V alone.
      - serious
      - The bench runs .noise at 0.3, 0.9 and 1.5 V with a summary count and keeps the buffer's and bias's elements only, adding the kT/C of the hold and array capacitors once; the model's noise deck is split the same way (Noise bench counted the sampled noise twice).
-     - noise bench, tested on a known RC split in two and on listings of known elements (tests/test_noise_split.py). Whole run: @NOISE@ uV, worst at 0.3 V. The earlier 264 uV at tt was low, because 0.9 V is not the worst level.
+     - noise bench, tested on a known RC split in two and on listings of known elements (tests/test_noise_split.py). Whole run: 307 / 275 / 356 uV, worst at 0.3 V. The earlier 264 uV at tt was low, because 0.9 V is not the worst level.
    * - C4
      - The summing stage sets the noise: the Miller node's cascode, the fold sources and the top mirror.
      - serious
@@ -209,34 +209,34 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The offset bench stepped the input inside the hold phases of its 0.3 and 0.9 V samples, so feedthrough counted as offset.
      - moderate
      - The input moves as track begins, and a fourth sample is held while the input steps 1.2 V, which gives the feedthrough as its own figure.
-     - offset bench, ``offset.feedthrough_mv`` tested in both signs, project row ``feedthrough`` (at most 0.25 mV). The drawn switch coupled vin to hold through 2.60 fF. A vss track between the vin and hold tracks and hold taken out on met3 leave 2.06 fF, 1.84 fF of which are the switch device's own facing strips (Hold-mode feedthrough of the drawn switch). Whole run: @FEED@ mV against 0.05 mV on the schematic. Missed and listed in signoff/pending, with three attempts recorded.
+     - offset bench, ``offset.feedthrough_mv`` tested in both signs, project row ``feedthrough`` (at most 0.25 mV). The drawn switch coupled vin to hold through 2.60 fF. A vss track between the vin and hold tracks and hold taken out on met3 leave 2.06 fF, 1.84 fF of which are the switch device's own facing strips (Hold-mode feedthrough of the drawn switch). Whole run: 1.12 / 1.00 / 1.13 mV against 0.05 mV on the schematic, with the hold node's leakage droop, which is about 4 uV/ns at ff, taken out. Missed and listed in signoff/pending, with three attempts recorded.
    * - C6
      - The model took the aperture from rising ramps only.
      - moderate
      - The track run passes each level by a rising and then a falling ramp, and the model takes the aperture of the input's direction at each hold edge.
-     - model bench, tested on a tone with the aperture in one direction only. Project rows ``transistor_tone`` (at least 62 dB) and ``tone_model_gap`` (at most 3 dB) at tt. Whole run: the transistors' short tone @TONE_T@ dB, the model @TONE_M@ dB for the same tone. The tone is missed and listed in signoff/pending with the SFDR stretch row, whose three attempts are recorded (SFDR near Nyquist below the stretch row).
+     - model bench, tested on a tone with the aperture in one direction only. Project rows ``transistor_tone`` (at least 62 dB) and ``tone_model_gap`` (at most 3 dB) at tt. Whole run: the transistors' short tone 49.2 dB, the model 49.1 dB for the same tone. The tone is missed and listed in signoff/pending with the SFDR stretch row, whose three attempts are recorded (SFDR near Nyquist below the stretch row).
    * - C7
      - A 30 ns tail after the DAC kick in one direction.
      - moderate
      - Found, not removed: the kick moves the gm loop's control by 19 mV and the cascode gate lines by a few mV, and they return with 30 to 35 ns; the input's feedthrough is not the cause (Slow tail after the DAC kick). A stiffer cascode bias lets more noise through, and a faster gm loop costs its margin.
-     - settle bench at every corner and at the ends of supply and temperature. Whole run: @SETTLE@ ns against 80 ns. Listed in signoff/pending as open.
+     - settle bench at every corner and at the ends of supply and temperature. Whole run: 58.9 / 42.5 / 35.2 ns at tt / ss / ff and 65.7 ns at worst over the supply and temperature ends, against 80 ns. Listed in signoff/pending as open.
    * - C8
      - A whole .ci/run took 247 to 276 CPU minutes on the slower machine, more than 2 cores can give in CI's 120 minutes.
      - serious
      - The stability and gm benches sweep by altering sources instead of rebuilding the circuit and save only the probed nodes; psr, wake and function take a 0.5 ns step limit where the truncation error sets the step (Sign-off benches too slow for CI). Every figure is the same within 0.3 deg, 2% of ripple and 1 ns.
-     - The README's CPU table, remeasured on the whole run: @CPU@.
+     - The README's CPU table, remeasured on the whole run: the whole .ci/run took 104 CPU minutes (6238 s of user and system time) against 109 for the build before the linearity rows on the same machine.
    * - C9
      - dac_history misses at a skewed process corner with the passives at one extreme.
      - moderate
      - Not mended. The buffer's description traces it to the gm loop: after a track step down from 1.5 V its control returns slowly to the clamp near 0.9 V, and its drift during hold moves the N pair's gate charge on the hold node. The same slow control carries the tail of C7.
-     - settle bench. Whole run: @HISTORY@ mV against 0.5 mV. The skewed corners were not run again. Listed in signoff/pending as open.
+     - settle bench. Whole run: 0.45 / 0.08 / 0.39 mV against 0.5 mV. The skewed corners were not run again. Listed in signoff/pending as open.
    * - C10
      - The N path's offset differs from the P path's from die to die, so the bend where the pairs hand over is random.
      - serious
      - Measured, not mended. A 1 mV source in series with each device's gate, weighted by the kit's threshold mismatch, gives the P pair 60% of the bend's variance, the N pair 32% and the top mirror 6%. Five candidates with larger pairs gained at most 4.0 dB of mean minus three sigma on the schematic, and each that gained missed settling or dac_history, because the larger pairs lower the non-dominant pole and add gate charge on the hold node (Buffer static bend from mismatch). A trim of the N path against the P path is not built.
-     - static bench over 30 fixed mismatch samples at tt, which prints each sample's residual at 0.2, 0.6, 1.0, 1.2, 1.35, 1.5 and 1.6 V, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives @MC_RANGE@ dB, @MC_3S@ dB as mean minus three sigma. The per-sample tone holds the static error of each sample and not its aperture, which the 30 samples do not run. Listed in signoff/pending.
+     - static bench over 30 fixed mismatch samples at tt, which prints each sample's residual at 0.2, 0.6, 1.0, 1.2, 1.35, 1.5 and 1.6 V, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives 56.0 to 88.8 dB, 39.3 dB as mean minus three sigma. The per-sample tone holds the static error of each sample and not its aperture, which the 30 samples do not run. Listed in signoff/pending.
 
 Open
 ----
 
-Every binding row of the specification is met. The stretch rows (SFDR on the model, the held noise estimate and the tone through the buffer's bend over mismatch) are missed, and the project row ``aperture_spread`` is missed. They are listed in signoff/pending with C7 and C9, which CI prints.
+Every binding row of the specification is met. The stretch rows (SFDR on the model, the held noise estimate and the tone through the buffer's bend over mismatch) are missed, and the project rows ``aperture_spread``, ``static_error``, ``feedthrough`` and ``transistor_tone`` are missed. They are listed in signoff/pending with C7 and C9, which CI prints.

@@ -281,6 +281,14 @@ def test_offset_feedthrough_sign(tmp_path):
     assert run["feedthrough_mv"] == pytest.approx(-0.4, abs=0.01)
 
 
+@pytest.mark.parametrize("droop", [-4e3, 4e3], ids=["falling", "rising"])
+def test_offset_feedthrough_without_the_droop(tmp_path, droop):
+    # 4 uV/ns over the 68 ns from before the step to the last read is 0.27 mV
+    run = simulate(tmp_path, "offset", params={"through": "0.2m", "droop": droop})
+    assert run["feedthrough_mv"] == pytest.approx(0.2, abs=0.01)
+    assert run["pedestal_0p3_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
 def test_offset_missing_hold_fails(tmp_path):
     run = simulate(tmp_path, "offset", rename={"xdut": "xcore"})
     assert_failed(run, "pedestal_0p3_mv", "pedestal_0p9_mv", "pedestal_1p5_mv")

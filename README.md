@@ -31,62 +31,68 @@ The top level is `.subckt isahold vin vout clk en ready strobe vdd vss` in cells
 
 ## Results
 
-The tables are those of the datasheet (doc/datasheet.md). Every figure below comes from one whole `signoff run signoff/isahold.toml` at tt, ss and ff (34 min of wall time and 247 CPU minutes on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
+The tables are those of the datasheet (doc/datasheet.md). Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone at tt, ss and ff (21 min 16 s of wall time and 104 CPU minutes for the whole `.ci/run` on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| settling to 0.5 mV after a 1.2 V DAC kick (ns) | 80 | 58.8 | 42.7 | 35.4 | extracted core |
+| settling to 0.5 mV after a 1.2 V DAC kick (ns) | 80 | 58.9 | 42.5 | 35.2 | extracted core |
 | unity-gain bandwidth spread, 0.2 to 1.6 V (%) | 15 at tt, 20 | 3.3 | 5.8 | 11.8 | extracted buffer |
-| held ripple, 50 mVpp at 10 MHz on vdd (mVpp) | 10 | 2.93 | 3.37 | 3.60 | extracted core |
-| offset with pedestal, mean and three sigma at 0.3 / 0.9 / 1.5 V (mV) | 15 | 6.6 / 7.2 / 9.4 | | | extracted core, 30 seeds |
+| held ripple, 50 mVpp at 10 MHz on vdd (mVpp) | 10 | 2.93 | 3.37 | 3.61 | extracted core |
+| offset with pedestal, mean and three sigma at 0.3 / 0.9 / 1.5 V (mV) | 15 | 7.0 / 7.8 / 9.5 | | | extracted core, 30 seeds |
 | en to ready (ns) | 2000 | 1571 | 1571 | 1570 | extracted core, sequencer in d_cosim |
-| held output at ready against its settled value (mV) | 0.5 | 0.001 | 0.004 | 0.005 | extracted core, sequencer in d_cosim |
+| held output at ready against its settled value (mV) | 0.5 | 0.007 | 0.004 | 0.006 | extracted core, sequencer in d_cosim |
 | sleep current, clock running (uA) | 5 | 1.45 | 1.69 | 2.73 | extracted core, routed sequencer's kit cells |
 | active power (mW) | 1.8 | 0.87 | | | extracted core |
-| held error over a 0.2 to 1.6 V staircase after ready (mV) | 15 | 1.45 | 3.22 | 2.12 | extracted core, sequencer in d_cosim |
-| largest voltage on a boosted device (V) | 1.89 | 1.77 | 1.69 | 1.84 | extracted switch |
+| held error over a 0.2 to 1.6 V staircase after ready (mV) | 15 | 1.45 | 3.22 | 2.06 | extracted core, sequencer in d_cosim |
+| largest voltage on a boosted device (V) | 1.89 | 1.77 | 1.69 | 1.85 | extracted switch |
 | buffer phase margin, DAC switch open and closed (deg) | 60 | 78.3 | 80.6 | 73.3 | extracted buffer |
 | gm-loop phase margin (deg) | 45 | 56.3 | 59.3 | 54.3 | extracted buffer |
 | bias start-up to 1% (ns) | 1000 | 268 | 364 | 216 | extracted buffer as the bias load |
-| model's settling against the transistors' (%) | 10 | 3.3 | 4.7 | 3.8 | model beside extracted core |
-| SFDR, 31 cycles in 64 samples, full scale (dB, stretch) | 62 | 47.5 | 48.3 | 45.9 | model |
-| held noise with kT/C, a .noise estimate (uV rms, stretch) | 200 | 264 | 187 | 351 | extracted core |
+| model's settling against the transistors' (%) | 10 | 4.0 | 5.3 | 1.8 | model beside extracted core |
+| SFDR, 31 cycles in 64 samples, full scale (dB, stretch) | 62 | 48.8 | 49.1 | 46.6 | model |
+| held noise with kT/C at 0.3, 0.9 and 1.5 V, the worst, a .noise estimate (uV rms, stretch) | 200 | 307 | 275 | 356 | extracted core |
 | sequencer testbench mismatches | 0 | 0 | | | RTL in Icarus, 640 scenarios |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, 400 trials |
 | violations after detailed routing | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | worst setup slack, slow and fast, 5% derate (ns) | 0 | 9.771 | | | routed sequencer |
 | worst hold slack, slow and fast, 5% derate (ns) | 0 | 0.156 | | | routed sequencer |
 
-The model's settling time is 56.9 / 40.7 / 36.7 ns against the transistors' 58.8 / 42.7 / 35.4 ns. At tt the transistors' short tone (15 cycles in 32 samples) gives 49.2 dB SFDR, and the model 47.8 dB for the same tone. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
+The model's settling time is 56.5 / 40.2 / 35.8 ns against the transistors' 58.9 / 42.5 / 35.2 ns. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
 
 The project's own rows, in the same run:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | ugb spread in each of 30 mismatch samples at tt (%) | 15 | at most 9.1 | | |
-| two 0.9 V samples after 0.3 and 1.5 V on the DAC, difference at the output (mV) | 0.5 | 0.45 | 0.08 | 0.38 |
+| two 0.9 V samples after 0.3 and 1.5 V on the DAC, difference at the output (mV) | 0.5 | 0.45 | 0.08 | 0.39 |
 | array against output at the end of hold for those samples (mV) | 0.5 | 0.007 | 0.028 | 0.002 |
-| largest forward bias of a switch junction (V) | 0.3 | 0.210 | 0.268 | 0.215 |
+| largest forward bias of a switch junction (V) | 0.3 | 0.211 | 0.268 | 0.213 |
 | switch well estimates against the kit's pw2dn diode (%) | 20 | 0.3 | 3.4 | 6.4 |
 | bias start-up at 1.71 and 1.89 V and 0 and 85 C (ns) | 1000 | 288 | 364 | 236 |
-| settling at 1.71 and 1.89 V and 0 and 85 C (ns) | 80 | 62.0 | 65.8 | 50.8 |
+| settling at 1.71 and 1.89 V and 0 and 85 C (ns) | 80 | 62.0 | 65.7 | 50.8 |
 | buffer phase margin at 1.71 and 1.89 V and 0 and 85 C (deg) | 60 | 77.7 | 80.6 | 72.9 |
-| gm-loop phase margin at 1.71 and 1.89 V and 0 and 85 C (deg) | 45 | 55.4 | 57.6 | 53.7 |
+| gm-loop phase margin at 1.71 and 1.89 V and 0 and 85 C (deg) | 45 | 55.4 | 57.6 | 53.8 |
 | bias loop gain below unity at 1.71 and 1.89 V and 0 and 85 C (dB) | 3 | 5.11 | 5.29 | 4.95 |
+| spread of the sampling instant over 0.2 to 1.6 V, rising and falling ramps (ns) | 0.1 | 0.691 | 0.627 | 1.130 |
+| buffer output minus input off its best line, 0.2 to 1.6 V (mV) | 0.2 | 0.63 | 0.71 | 2.02 |
+| held output's move for a 1.2 V input step in hold, the hold node's droop taken out (mV) | 0.25 | 1.12 | 1.00 | 1.13 |
+| transistors' SFDR, 15 cycles in 32 samples, full scale (dB) | 62 | 49.2 | | |
+| model's SFDR for the same tone against the transistors' (dB) | 3 | 0.16 | | |
+| tone through the buffer's static error, mean minus three sigma over 30 mismatch samples at tt (dB, stretch) | 62 | 39.3 | | |
 
-The two stretch rows are missed. SFDR near Nyquist is set by the sampling switch's aperture, which moves by 0.75 ns (tt) to 1.16 ns (ss) over the input range (doc/notes/model-tone-aperture.md). The noise estimate is set by the fold sources and the top mirror of the buffer, and the .noise part counts some of the sampled noise twice, so it errs high. The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
+The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (design note "Sampling instant moves with the input level"). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples (design note "Buffer static bend from mismatch"). The feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (design note "Hold-mode feedthrough of the drawn switch"). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (design note "Held noise above the stretch row"). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
-Each drawn block also has a configuration of its own, judged by `signoff run` on its layout: the hold capacitor 2.14 / 2.40 / 1.89 pF against 1.7 to 2.6 pF (signoff/hold_cap.toml), the switch's on-resistance 174 / 270 / 154 ohm against 300 ohm (signoff/sampling_switch.toml), and the buffer's ugb spread 3.3 / 5.8 / 11.8% against 20% (signoff/buffer.toml). signoff/crossings.toml holds the rows of the crossings that failed in the first build, at ff with high resistors and capacitors on the drawn core: 2.88 mVpp of held ripple, 0.235 V of junction forward bias and 1.843 V across a pair. doc/crossings.md gives every block's shortest bench at five crossings of the ranges.
+Each drawn block also has a configuration of its own, judged by `signoff run` on its layout: the hold capacitor 2.14 / 2.40 / 1.89 pF against 1.7 to 2.6 pF (signoff/hold_cap.toml), the switch's on-resistance 174 / 271 / 154 ohm against 300 ohm (signoff/sampling_switch.toml), and the buffer's ugb spread 3.3 / 5.8 / 11.8% against 20% (signoff/buffer.toml). signoff/crossings.toml holds the rows of the crossings that failed in the first build, at ff with high resistors and capacitors on the drawn core: 2.89 mVpp of held ripple, 0.234 V of junction forward bias and 1.843 V across a pair. doc/crossings.md gives every block's shortest bench at five crossings of the ranges.
 
 Three planted faults are caught in `signoff run signoff/isahold.toml`: the DAC strobe taken from the clock phase (tests/cases/strobe_from_clock.patch, caught by dac_history), the beta multiplier's resistor entered at twice its length (tests/cases/bias_resistor_doubled.patch, caught by settling; in a scratch run of the model's loop deck at tt on the extracted buffer it moves the unity-gain frequency from 27.4 to 15.4 MHz) and ready taken from count_done alone (tests/cases/ready_without_bias_en.patch, caught by logic_reset). The layout fault is caught in signoff/hold_cap.toml (Layout, below).
 
-signoff/pending holds no row of the specification. It lists the two missed stretch rows under keys of the project's own, so that CI prints them.
+signoff/pending holds no row of the specification. It lists the missed project rows (aperture_spread, static_error, feedthrough and transistor_tone), the three missed stretch rows under keys of the project's own and the review's two open items (C7 and C9), so that CI prints them.
 
 ## Layout
 
 | block | layout | area (um2) | extracted wiring (fF) |
 |---|---|---|---|
-| sampling switch | ![sampling switch](doc/layout_sampling_switch.png) | 4224 | 433 |
+| sampling switch | ![sampling switch](doc/layout_sampling_switch.png) | 4255 | 436 |
 | hold capacitor | ![hold capacitor](doc/layout_hold_cap.png) | 1293 | 131 |
 | buffer | ![buffer](doc/layout_buffer.png) | 15060 | 1806 |
 
@@ -108,36 +114,36 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KL
     make logic        # the sequencer's testbench and reset test in Icarus
     make flow         # the sequencer through the stock OpenROAD flow, and its kit cells for the sleep bench
     make curves       # the datasheet's curves, from one run of each bench at tt
+    make linearity-curves  # the tone, aperture and mismatch curves, from the folders of make test's run
 
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner, and `make tables` builds the gm/ID and delay tables of scripts/gmid.py under build/gmid/.
 
 ## CPU time
 
-One whole sign-off run of every configuration in signoff/, as `make test` runs it, took about 70 CPU minutes on 8 cores: 65.5 for signoff/isahold.toml (3932 s of user and system time, 9 min 50 s of wall time at `-j 8`), 3.3 for signoff/crossings.toml, 0.8 for signoff/buffer.toml, 0.4 for signoff/sampling_switch.toml and 0.1 for signoff/hold_cap.toml. The three block configurations run DRC in both decks, LVS and extraction of their drawn blocks, which take seconds each; signoff/isahold.toml and signoff/crossings.toml extract the three drawn blocks for their benches. Each configuration was timed with /usr/bin/time on a run of its own.
+A `.ci/run` of a clean clone with an empty HOME, timed with /usr/bin/time on an 8-core machine, took 21 min 16 s of wall time and 6238 s of user and system time (104 CPU minutes), every configuration ending in SIGNOFF PASS or, for signoff/isahold.toml, SIGNOFF OPEN with every failure on the pending list. A `.ci/run` of the build before the linearity rows were added (fe893c1), on the same machine just before it, took 27 min 24 s and 6567 s (109 CPU minutes), so the present build takes 95% of that CPU time. Two or three single-threaded ngspice runs of other work shared the machine during both runs, so both figures err high.
 
-The time of each ngspice run of signoff/isahold.toml was read from its run folder in build/signoff/isahold/spec (the deck's write to the log's last write). Each run is one single-threaded ngspice process, so its wall time is close to its CPU time; other runs shared the machine, so these are upper bounds. The budget a run is that of the design review (R10): a mismatch sample 60 s, a whole-macro transient 180 s, any other run 120 s.
+The time of each ngspice run of signoff/isahold.toml in that run was read from its run folder in build/signoff/isahold/spec, from the command file's write to the last write in the folder. Each run is one single-threaded ngspice process, and other runs shared the machine, so these are upper bounds.
 
-| bench | runs | seconds a run | budget a run |
+| bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| function | 3 | 54 to 66 | 180 |
-| settle | 3 + 12 at supply and temperature ends | 22 to 30 | 120 |
-| gm | 3 + 30 samples | 10 to 12 | 120, 60 |
-| stability | 3 + 12 at supply and temperature ends | 76 to 100 | 120 |
-| psr | 3 | 134 to 155 | 180 |
-| offset | 30 samples | 16 to 30 | 60 |
-| wake | 3 | 112 to 120 | 180 |
-| sleep | 3 | 11 to 13 | 180 |
-| power | 1 | 48 | 180 |
-| startup | 3 + 12 at supply and temperature ends | 5 to 8 | 120 |
-| stress | 3 | 73 to 75 | 120 |
-| noise | 3 | 2 to 4 | 120 |
-| switch_wells | 3 | under 1 | 120 |
+| function | 3 | 35 to 38 | 109 |
+| settle | 3 + 12 at supply and temperature ends | 30 to 64 | 758 |
+| gm | 3 + 30 samples | 7 to 16 | 376 |
+| stability | 3 + 12 at supply and temperature ends | 40 to 79 | 908 |
+| psr | 3 | 62 to 70 | 201 |
+| offset | 3 + 30 samples | 33 to 52 | 1388 |
+| wake | 3 | 103 to 107 | 315 |
+| sleep | 3 | 40 to 41 | 121 |
+| power | 1 | 77 | 77 |
+| startup | 3 + 12 at supply and temperature ends | 9 to 14 | 161 |
+| stress | 3 | 120 to 134 | 379 |
+| noise | 3 | 9 to 13 | 33 |
+| static | 3 + 30 samples | 23 to 36 | 902 |
+| aperture | 3 | 135 to 142 | 418 |
+| switch_wells | 3 | under 1 | 1 |
+| model | 3 | 268 to 598 | 1144 |
 
-The 130 runs add up to about 69 minutes. The psr bench runs eight 600 ns transients of the whole core, one for each ripple phase, so it is budgeted as a whole-macro transient; an earlier table gave it 120 s, which it now exceeds. The planted fault reruns the settle bench at three corners.
-
-The times above were measured on one machine, before the model, logic and flow benches existed. A later `.ci/run` of a clean clone with an empty HOME, on another machine of the same 8-core kind, took 39 min 29 s of wall time against the 30 minutes aimed at: there every ngspice run took about three times as long as in the table (psr 476 to 496 s, wake 459 to 510 s, stability 245 to 337 s, startup about 25 s), so on that machine the runs exceed the budgets above. Run there on their own with the machine otherwise idle (`make bench BENCH=startup CORNER=tt`), the five startup runs still took 24 to 27 s each, so the slowdown comes from the machine rather than from runs sharing it.
-
-On that second machine, the whole `signoff run signoff/isahold.toml` with the model, logic and flow benches took 33 min 57 s of wall time and 247 CPU minutes. The model bench took 374 and 379 s at ss and ff and 1004 s at tt, where it also runs the 6.7 us transistor tone (about 520 s on its own). The logic bench took 1 s and the flow bench 7 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again. The planted faults took 152 s. A `.ci/run` of a clean clone with an empty HOME then passed in 44 min 14 s of wall time (276 CPU minutes), every configuration ending in SIGNOFF PASS.
+The runs add up to about 120 minutes of a core. The model bench takes 598 s at tt, where it also runs the 6.7 us transistor tone. The logic bench took 1 s and the flow bench 9 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again.
 
 ## Contents
 

@@ -51,7 +51,7 @@ The stability bench takes the buffer's phase margin in the same way with the DAC
 
 ## Results
 
-Extracted buffer (capacitance only), with the switch and hold capacitor extracted and the bias from its schematic. The figures come from one whole `signoff run signoff/isahold.toml`.
+Extracted buffer (capacitance only), with the switch and hold capacitor extracted and the bias from its schematic. The figures come from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone, the same run as the datasheet's.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -63,11 +63,12 @@ Extracted buffer (capacitance only), with the switch and hold capacitor extracte
 | mirror pole (MHz, times ugb) | 267, 9.7 | 310, 14.4 | 265, 7.4 |
 | gm loop phase margin (deg) | 56.3 | 59.3 | 54.3 |
 | gm loop range (V) | 0.8 to 1.6 | 0.5 to 1.6 | 1.0 to 1.6 |
-| settling, hold edge to 0.5 mV (ns) | 58.8 | 42.7 | 35.4 |
-| held ripple for 50 mVpp at 10 MHz (mVpp) | 2.93 | 3.37 | 3.60 |
-| held noise, .noise estimate with kT/C (uV rms) | 264 | 187 | 351 |
+| settling, hold edge to 0.5 mV (ns) | 58.9 | 42.5 | 35.2 |
+| held ripple for 50 mVpp at 10 MHz (mVpp) | 2.93 | 3.37 | 3.61 |
+| held noise, .noise estimate with kT/C, worst of 0.3, 0.9 and 1.5 V (uV rms) | 307 | 275 | 356 |
+| static error, output minus input off its best line, 0.2 to 1.6 V (mV) | 0.63 | 0.71 | 2.02 |
 
-Over 1.71 and 1.89 V and 0 and 85 C at every corner the buffer's margin stays at or above 72.9 deg, the gm loop's at or above 53.7 deg, and settling at or below 65.8 ns (project rows with `at`). In the same whole run the 30 mismatch seeds at tt give an offset sigma of 2.13, 2.23 and 3.11 mV at 0.3, 0.9 and 1.5 V (mean plus three sigma 6.6, 7.2 and 9.4 mV against 15 mV), and a ugb spread from 2.1 to 9.1% (limit 15%). The macro draws 0.87 mW at tt on the power bench.
+Over 1.71 and 1.89 V and 0 and 85 C at every corner the buffer's margin stays at or above 72.9 deg, the gm loop's at or above 53.7 deg, and settling at or below 65.7 ns (project rows with `at`). In the same run the 30 mismatch seeds at tt give offsets with pedestal within -6.97 to 5.95, -7.76 to 5.60 and -9.17 to 9.49 mV at 0.3, 0.9 and 1.5 V as mean plus and minus three sigma (against 15 mV), a ugb spread from 2.1 to 9.1% (limit 15%), and a tone through the static error alone of 56.0 to 88.8 dB, 39.3 dB as mean minus three sigma (the stretch row static_sfdr_mismatch, at least 62 dB). The macro draws 0.87 mW at tt on the power bench.
 
 The class-AB control has no loop of its own to probe. Each floating device is a common-gate stage whose gate sits on a fixed stack voltage, so its only feedback is at its own source node, one node and one pole; its action is inside the buffer loop that the probe between out and inn measures.
 
@@ -82,5 +83,7 @@ The slew figures of the earlier buffer-only decks (37 and 85 V/us rising and fal
 - The ugb spread at ff (11.8%) is wider on the extracted buffer than on the schematic (9.5%): the bandwidth at 0.2 V is 31.4 MHz against 35.6 MHz at 0.9 V. It meets the 20% row with room.
 - The non-dominant pole by the -135 deg measure is 2.6 times the unity-gain frequency at ff, below the 3 fu target, and 3.5 and 4.8 times at tt and ss.
 - The unity-gain bandwidth at tt is 27.4 MHz against 40 MHz in the budget.
-- The held noise estimate (264 uV at tt, 351 uV at ff) is above the 200 uV stretch row. The fold sources dominate, and they have no headroom left for a lower gm/ID at ss.
+- The held noise estimate (307 uV at tt, 356 uV at ff, worst at 0.3 V) is above the 200 uV stretch row. The Miller node's cascode, the fold sources and the top mirror share it, and the recorded attempts cost settling or offset (Held noise above the stretch row).
+- The static error (0.63 / 0.71 / 2.02 mV at tt / ss / ff) misses the 0.2 mV row. At tt the top mirror's drains sit 18 mV apart, and at ff the summing stage's PMOS side runs out of room where the N pair carries (Buffer output bends where the pairs hand over). Over mismatch the P pair holds 60% of the bend's variance and the N pair 32% (Buffer static bend from mismatch).
+- The P pair's gate charge on the hold node gives about 0.5 ns of the sampling instant's move with level (Sampling instant moves with the input level).
 - The output stage draws up to 185 uA at tt against its 150 uA budget.

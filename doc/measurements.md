@@ -16,7 +16,8 @@ The measurement of every bench is the .control block of its deck in benches/. te
 | sleep | average of leakage and clock current with a burst before the window | | no supply source, run stopped at 1.5 us |
 | power | average power with a burst before the window | | late ready, no ready, no supply source, run stopped at 2.2 us |
 | noise | kT/C of an RC at 85 C, the added capacitor kT/C, and the buffer's share of it at a half and at four fifths of the node's conductance | worst of the three levels at 0.3 V and at 1.5 V (tests/test_noise_split.py) | no output node, no input source, a level's file missing, no kT/C in the log, a garbled or missing total, elements that do not add up to it, no element of the buffer |
-| static | residual of a parabola from its best line, bowed up and down, with a tilt and an offset, and of a straight line | | no output node |
+| static | residual of a parabola from its best line, bowed up and down, with a tilt and an offset, its value at four of the seven printed levels (1.35 V between sweep points), and of a straight line | | no output node |
+| aperture | sampling instant at each level and direction from a known delay, with a pedestal at its own level and with the clock skewed at the macro | spread with the latest instant at the lowest and at the highest level | a missing hold, clock or source node, run stopped at 3.2 us |
 | gm | bandwidth at 0.9, 0.2 and 1.6 V and the spread | spread largest at 0.2 V and at 1.6 V | no crossover at 0.2 V, no output node |
 | startup | settling after the ramp and after release, ramp settled early | ramp slower and release slower | bias left off after the ramp, no sense source |
 | stability | buffer margins, bandwidth, non-dominant and mirror poles, gm-loop margin and its range, bias-loop margin below unity and dc gain of a positive feedback loop at half and a quarter gain and with a resonant peak | buffer worst closed at 0.2 V and open at 1.6 V, gm loop worst at 1.6 V and at 0.8 V | no output node, gm-loop point with gain but no crossover, no gm loop, no bias node |

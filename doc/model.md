@@ -37,27 +37,29 @@ The kick run drives the hold node through a kit transmission gate so that the bu
 
 ## Figures
 
-The bench prints, at each corner, `model_settle_ns` and `transistor_settle_ns` and their difference `settle_error_pct` (the model_agreement row, at most 10%), `sfdr_db` for 31 cycles in 64 samples on the model (the stretch row), and at tt `transistor_sfdr_db` for the short transistor tone beside `model_short_sfdr_db` for the same tone on the model. It also prints the fitted figures that the datasheet quotes: fu at 0.9 V, loop gain, slew rates, the largest on-resistance, the aperture's spread over the levels, pedestal and held error at 0.3, 0.9 and 1.5 V, held noise and held ripple.
+The bench prints, at each corner, `model_settle_ns` and `transistor_settle_ns` and their difference `settle_error_pct` (the model_agreement row, at most 10%), `sfdr_db` for 31 cycles in 64 samples on the model (the stretch row), the same tone with the buffer's static error held flat (`sfdr_sampling_db`) and with the sampling instant held fixed (`sfdr_fixed_instant_db`), and at tt `transistor_sfdr_db` for the short transistor tone beside `model_short_sfdr_db` for the same tone on the model and their difference `tone_gap_db` (the project rows transistor_tone and tone_model_gap). It also prints the fitted figures that the datasheet quotes: fu at 0.9 V, loop gain, slew rates, the largest on-resistance, the aperture's spread over the levels and both directions, pedestal and held error at 0.3, 0.9 and 1.5 V, held noise and held ripple.
 
-These figures come from the model bench in one whole `signoff run signoff/isahold.toml`, with the drawn blocks extracted and the bias from its schematic.
+These figures come from the model bench in the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone, with the drawn blocks extracted and the bias from its schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| model settling (ns) | 56.9 | 40.7 | 36.7 |
-| transistors' settling (ns) | 58.8 | 42.7 | 35.4 |
-| settle_error_pct (%, at most 10) | 3.3 | 4.7 | 3.8 |
+| model settling (ns) | 56.5 | 40.2 | 35.8 |
+| transistors' settling (ns) | 58.9 | 42.5 | 35.2 |
+| settle_error_pct (%, at most 10) | 4.0 | 5.3 | 1.8 |
 | fu at 0.9 V (MHz) | 27.4 | 21.5 | 35.6 |
 | loop gain at 1 kHz (dB) | 80.0 | 77.2 | 63.3 |
 | slew rate of the array, up and down (V/us) | 487, 473 | 327, 319 | 672, 660 |
-| largest on-resistance (ohm) | 184 | 281 | 202 |
-| aperture's spread over the levels (ps) | 745 | 1163 | 969 |
-| pedestal at 0.3 / 0.9 / 1.5 V (mV) | 0.55 / -1.97 / -2.36 | 2.27 / -0.34 / -0.46 | -2.43 / -3.32 / -3.35 |
-| held error at 0.3 / 0.9 / 1.5 V (mV) | 0.37 / -0.82 / 0.13 | 2.40 / 1.09 / 2.27 | -1.93 / -1.44 / -0.09 |
-| held noise, estimate (uV rms) | 249 | 179 | 319 |
+| largest on-resistance (ohm) | 184 | 281 | 203 |
+| aperture's spread over the levels, rising and falling (ps) | 750 | 1172 | 983 |
+| pedestal at 0.3 / 0.9 / 1.5 V (mV) | 0.60 / -1.88 / -2.23 | 2.32 / -0.26 / -0.34 | -2.38 / -3.21 / -3.22 |
+| held error at 0.3 / 0.9 / 1.5 V (mV) | 0.92 / -1.51 / 0.15 | 2.74 / 0.54 / 2.45 | -1.32 / -2.44 / 0.39 |
+| held noise, estimate (uV rms) | 307 | 275 | 355 |
 | held ripple for 50 mVpp at 10 MHz (mVpp) | 1.32 | 2.04 | 1.25 |
-| SFDR, 31 cycles in 64 samples (dB) | 47.5 | 48.3 | 45.9 |
+| SFDR, 31 cycles in 64 samples (dB) | 48.8 | 49.1 | 46.6 |
+| the same, static error held flat (dB) | 49.1 | 49.3 | 47.3 |
+| the same, sampling instant held fixed (dB) | 57.2 | 56.6 | 53.7 |
 
-At tt the transistors' tone of 15 cycles in 32 samples gives 49.2 dB SFDR and the model 47.8 dB for the same tone. The model's held ripple is the supply transfer in hold at a single frequency, and it lies below the psr bench's 2.93 / 3.37 / 3.60 mVpp, which also holds the ripple's effect on the clock buffer and the hold edge. The model's noise is the same estimate as the noise bench's (264 / 187 / 351 uV), from a smaller circuit.
+At tt the transistors' tone of 15 cycles in 32 samples gives 49.2 dB SFDR and the model 49.1 dB for the same tone, 0.16 dB apart. The sampling instant sets the SFDR at every corner, and the buffer's static error the figure that would remain without it. The held error includes the buffer's static error against level. The model's held ripple is the supply transfer in hold at a single frequency, and it lies below the psr bench's 2.93 / 3.37 / 3.61 mVpp, which also holds the ripple's effect on the clock buffer and the hold edge. The model's noise is the noise bench's estimate at its worst level from a smaller circuit, within 1 uV of the noise bench's 307 / 275 / 356 uV.
 
 ## Known limits
 

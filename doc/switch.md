@@ -123,9 +123,9 @@ The offset bench without mismatch (`signoff sim signoff/isahold.toml offset --co
 |---|---|---|---|
 | pedestal_0p3_mv, pedestal_0p9_mv, pedestal_1p5_mv (mV) | -0.62, -1.51, -2.10 | 0.17, -0.53, -0.82 | -2.02, -2.97, -2.96 |
 | at_0p3_mv, at_0p9_mv, at_1p5_mv (mV) | -0.38, -0.89, 0.28 | 0.63, 0.26, 2.10 | -0.88, -2.17, 0.62 |
-| feedthrough_mv, 1.2 V input step in hold (mV) | 1.14 | 0.99 | 1.00 |
+| feedthrough_mv, 1.2 V input step in hold (mV) | 1.12 | 1.00 | 1.13 |
 
-The feedthrough comes from 2.06 fF between vin and hold in the extracted switch, of which 1.84 fF is the switch device's own diffusion strips, which face each other across each gate, in an extraction of the device alone (Hold-mode feedthrough of the drawn switch).
+The bench takes the hold node's leakage droop, read after the step, out of the feedthrough. Before it did, the droop of about 2 to 4 uV/ns at ff hid about 0.14 mV of the coupling there (1.00 mV read, 1.13 mV without the droop). The feedthrough comes from 2.06 fF between vin and hold in the extracted switch, of which 1.84 fF is the switch device's own diffusion strips, which face each other across each gate, in an extraction of the device alone (Hold-mode feedthrough of the drawn switch).
 
 In the whole sign-off run (drawn core extracted, bias schematic) the sleep bench gives 1.45, 1.69 and 2.73 uA for the whole macro at tt, ss and ff with the routed sequencer's kit cells (0.39, 0.71 and 1.42 uA with the sequencer in d_cosim, which draws nothing), of which the cascode bias draws 0.16 to 0.5 uA.
 
@@ -135,8 +135,8 @@ The aperture bench (benches/aperture.spice) passes 0.2, 0.55, 0.9, 1.25 and 1.6 
 
 ## Open items
 
-- The sampling instant moves with level by about 0.7 ns. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
-- A 1.2 V input step during hold moves the held node by 1.14 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold, such as two series halves with the node between them pulled to vss in hold.
+- The sampling instant moves with level by 0.69 / 0.63 / 1.13 ns at tt / ss / ff. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
+- A 1.2 V input step during hold moves the held node by 1.12 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold, such as two series halves with the node between them pulled to vss in hold.
 
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.

@@ -44,3 +44,5 @@ Pedestal and held error as first drawn and as kept, from the same offset runs:
 `signoff run signoff/sampling_switch.toml` ends in SIGNOFF PASS with DRC in both decks, LVS and the on-resistance row at 143, 165 and 174 ohm at tt, 201, 250 and 271 ohm at ss and 115, 147 and 154 ohm at ff (0.2, 0.9 and 1.6 V). The stress bench on the extracted switch gives junction_fwd_v of 0.211, 0.268 and 0.213 V and max_pair_v of 1.769, 1.693 and 1.845 V at tt, ss and ff (`signoff sim signoff/isahold.toml stress --corner CORNER`). `signoff sim signoff/crossings.toml stress` gives 0.258 V and 1.859 V at ss_1v89_0c and 0.234 V and 1.843 V at ff_rc_high. The aperture bench gives aperture_spread_ns of 0.691 at tt (`signoff sim signoff/isahold.toml aperture --corner tt`), so the aperture_spread row stays missed. With mismatch, `signoff sim signoff/isahold.toml offset --corner tt` gives the offset rows' mean plus and minus three sigma over 30 samples as -6.97 to 5.95 mV at 0.3 V, -7.76 to 5.60 mV at 0.9 V and -9.17 to 9.49 mV at 1.5 V, within the 15 mV limit.
 
 The feedthrough is still about 4.6 times the budget. About 1 mV of it is the device's own 1.84 fF, which no routing removes. Meeting 0.25 mV needs a change of the switch circuit that takes the facing strips off hold, for example two series halves with the node between them pulled to vss in hold. That changes the switch well and its junction estimates, and it was not tried.
+
+The figures above were read with the bench as it then was, from the held value just before the step to 68 ns after it. A schematic run at ff showed that the hold node droops by about 4 uV/ns through leakage, which that window counted as feedthrough (Series-shunt sampling switch). The bench now reads the droop after the step and takes it out. With the kept layout, `signoff sim signoff/isahold.toml offset --corner tt,ss,ff --samples 0` then gives 1.120 / 0.997 / 1.135 mV, so at ff the droop had hidden 0.14 mV of the coupling.
