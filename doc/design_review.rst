@@ -209,7 +209,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The offset bench stepped the input inside the hold phases of its 0.3 and 0.9 V samples, so feedthrough counted as offset.
      - moderate
      - The input moves as track begins, and a fourth sample is held while the input steps 1.2 V, which gives the feedthrough as its own figure.
-     - offset bench, ``offset.feedthrough_mv`` tested in both signs, project row ``feedthrough`` (at most 0.25 mV). The drawn switch coupled vin to hold through 2.60 fF. A vss track between the vin and hold tracks and hold taken out on met3 leave 2.06 fF, 1.84 fF of which are the switch device's own facing strips (Hold-mode feedthrough of the drawn switch). Whole run: 1.12 / 1.00 / 1.13 mV against 0.05 mV on the schematic, with the hold node's leakage droop, which is about 4 uV/ns at ff, taken out. Missed and listed in signoff/pending, with three attempts recorded.
+     - offset bench, ``offset.feedthrough_mv`` tested in both signs, project row ``feedthrough`` (at most 0.25 mV). The drawn switch coupled vin to hold through 2.60 fF. A vss track between the vin and hold tracks and hold taken out on met3 leave 2.06 fF, 1.84 fF of which are the switch device's own facing strips (Hold-mode feedthrough of the drawn switch). A series-shunt switch, whose middle node is tied to the well in hold, gave 0.064 mV on the schematic at tt, but its four times larger gate area left -4.35 mV of pedestal at ff and widened the aperture spread, and it was not drawn (Series-shunt sampling switch). Whole run: 1.12 / 1.00 / 1.13 mV against 0.05 mV on the schematic, with the hold node's leakage droop, which is about 4 uV/ns at ff, taken out. Missed and listed in signoff/pending, with three attempts recorded.
    * - C6
      - The model took the aperture from rising ramps only.
      - moderate

@@ -196,6 +196,14 @@ def test_curves_drawn(tmp_path, capsys):
     assert "ugb with the tail held at its 1.6 V value: 40.00 MHz at 0.9 V" in printed
 
 
+def test_curves_leave_out_the_nominal_offset_run(tmp_path):
+    runs = runs_tree(tmp_path)
+    nominal = runs / "isahold.sim.offset" / "spec" / "offset" / "tt"
+    nominal.mkdir()
+    (nominal / "run.log").write_text("at_0p3_mv = 100\n")
+    assert curves.main(["--runs", str(runs), "--out", str(tmp_path / "doc")]) == 0
+
+
 def test_curves_without_runs_fail(tmp_path):
     assert curves.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "doc")]) == 1
     assert not (tmp_path / "doc").exists()

@@ -136,7 +136,7 @@ The aperture bench (benches/aperture.spice) passes 0.2, 0.55, 0.9, 1.25 and 1.6 
 ## Open items
 
 - The sampling instant moves with level by 0.69 / 0.63 / 1.13 ns at tt / ss / ff. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
-- A 1.2 V input step during hold moves the held node by 1.12 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold, such as two series halves with the node between them pulled to vss in hold.
+- A 1.2 V input step during hold moves the held node by 1.12 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold. A series-shunt switch with its middle node tied to the well in hold was designed on the schematic and not drawn, because its larger gate area moved the pedestal and the aperture (Series-shunt sampling switch).
 
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
