@@ -224,7 +224,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - A whole .ci/run took 247 to 276 CPU minutes on the slower machine, more than 2 cores can give in CI's 120 minutes.
      - serious
      - The stability and gm benches sweep by altering sources instead of rebuilding the circuit and save only the probed nodes; psr, wake and function take a 0.5 ns step limit where the truncation error sets the step (Sign-off benches too slow for CI). Every figure is the same within 0.3 deg, 2% of ripple and 1 ns.
-     - The README's CPU table, remeasured on the whole run: the whole .ci/run took 104 CPU minutes (6238 s of user and system time) against 109 for the build before the linearity rows on the same machine.
+     - The README's CPU table, remeasured on a .ci/run of a clean clone with the machine otherwise idle: 5930 s of user and system time against 6760 s for the build before the linearity rows (fe893c1) on the same machine, 88% of it, where 60% is aimed at. Listed in signoff/pending as open.
    * - C9
      - dac_history misses at a skewed process corner with the passives at one extreme.
      - moderate
@@ -239,4 +239,4 @@ The built macro was read as netlists, benches and curves, and run with cases its
 Open
 ----
 
-Every binding row of the specification is met. The stretch rows (SFDR on the model, the held noise estimate and the tone through the buffer's bend over mismatch) are missed, and the project rows ``aperture_spread``, ``static_error``, ``feedthrough`` and ``transistor_tone`` are missed. They are listed in signoff/pending with C7 and C9, which CI prints.
+Every binding row of the specification is met. The stretch rows (SFDR on the model, the held noise estimate and the tone through the buffer's bend over mismatch) are missed, and the project rows ``aperture_spread``, ``static_error``, ``feedthrough`` and ``transistor_tone`` are missed. They are listed in signoff/pending with C7, C8 and C9, which CI prints.

@@ -31,7 +31,7 @@ The top level is `.subckt isahold vin vout clk en ready strobe vdd vss` in cells
 
 ## Results
 
-The tables are those of the datasheet (doc/datasheet.md). Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone at tt, ss and ff (21 min 16 s of wall time and 104 CPU minutes for the whole `.ci/run` on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
+The tables are those of the datasheet (doc/datasheet.md). Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone at tt, ss and ff (17 min 3 s of wall time and 99 CPU minutes for the whole `.ci/run` on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -80,13 +80,13 @@ The project's own rows, in the same run:
 | model's SFDR for the same tone against the transistors' (dB) | 3 | 0.16 | | |
 | tone through the buffer's static error, mean minus three sigma over 30 mismatch samples at tt (dB, stretch) | 62 | 39.3 | | |
 
-The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (design note "Sampling instant moves with the input level"). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples (design note "Buffer static bend from mismatch"). The feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (design note "Hold-mode feedthrough of the drawn switch"). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (design note "Held noise above the stretch row"). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
+The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (design note "Sampling instant moves with the input level"). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (design note "Buffer static bend from mismatch"). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (design note "Hold-mode feedthrough of the drawn switch"). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (design note "Held noise above the stretch row"). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
 Each drawn block also has a configuration of its own, judged by `signoff run` on its layout: the hold capacitor 2.14 / 2.40 / 1.89 pF against 1.7 to 2.6 pF (signoff/hold_cap.toml), the switch's on-resistance 174 / 271 / 154 ohm against 300 ohm (signoff/sampling_switch.toml), and the buffer's ugb spread 3.3 / 5.8 / 11.8% against 20% (signoff/buffer.toml). signoff/crossings.toml holds the rows of the crossings that failed in the first build, at ff with high resistors and capacitors on the drawn core: 2.89 mVpp of held ripple, 0.234 V of junction forward bias and 1.843 V across a pair. doc/crossings.md gives every block's shortest bench at five crossings of the ranges.
 
 Three planted faults are caught in `signoff run signoff/isahold.toml`: the DAC strobe taken from the clock phase (tests/cases/strobe_from_clock.patch, caught by dac_history), the beta multiplier's resistor entered at twice its length (tests/cases/bias_resistor_doubled.patch, caught by settling; in a scratch run of the model's loop deck at tt on the extracted buffer it moves the unity-gain frequency from 27.4 to 15.4 MHz) and ready taken from count_done alone (tests/cases/ready_without_bias_en.patch, caught by logic_reset). The layout fault is caught in signoff/hold_cap.toml (Layout, below).
 
-signoff/pending holds no row of the specification. It lists the missed project rows (aperture_spread, static_error, feedthrough and transistor_tone), the three missed stretch rows under keys of the project's own and the review's two open items (C7 and C9), so that CI prints them.
+signoff/pending holds no row of the specification. It lists the missed project rows (aperture_spread, static_error, feedthrough and transistor_tone), the three missed stretch rows under keys of the project's own, the review's three open items (C7, C8 and C9) and the switch well's undershoot at ff, so that CI prints them.
 
 ## Layout
 
@@ -120,30 +120,30 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KL
 
 ## CPU time
 
-A `.ci/run` of a clean clone with an empty HOME, timed with /usr/bin/time on an 8-core machine, took 21 min 16 s of wall time and 6238 s of user and system time (104 CPU minutes), every configuration ending in SIGNOFF PASS or, for signoff/isahold.toml, SIGNOFF OPEN with every failure on the pending list. A `.ci/run` of the build before the linearity rows were added (fe893c1), on the same machine just before it, took 27 min 24 s and 6567 s (109 CPU minutes), so the present build takes 95% of that CPU time. Two or three single-threaded ngspice runs of other work shared the machine during both runs, so both figures err high.
+A `.ci/run` of a clean clone with an empty HOME, timed with /usr/bin/time on an 8-core machine with nothing else running, took 17 min 3 s of wall time and 5930 s of user and system time (99 CPU minutes), every configuration ending in SIGNOFF PASS or, for signoff/isahold.toml, SIGNOFF OPEN with every failure on the pending list. A `.ci/run` of the build before the linearity rows were added (fe893c1), on the same machine right after it, took 19 min 49 s and 6760 s (113 CPU minutes), so the present build takes 88% of that CPU time.
 
-The time of each ngspice run of signoff/isahold.toml in that run was read from its run folder in build/signoff/isahold/spec, from the command file's write to the last write in the folder. Each run is one single-threaded ngspice process, and other runs shared the machine, so these are upper bounds.
+The time of each ngspice run of signoff/isahold.toml in that run was read from its run folder in build/signoff/isahold/spec, from the command file's write to the last write in the folder. Each run is one single-threaded ngspice process, and up to eight ran at once.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| function | 3 | 35 to 38 | 109 |
-| settle | 3 + 12 at supply and temperature ends | 30 to 64 | 758 |
-| gm | 3 + 30 samples | 7 to 16 | 376 |
-| stability | 3 + 12 at supply and temperature ends | 40 to 79 | 908 |
-| psr | 3 | 62 to 70 | 201 |
-| offset | 3 + 30 samples | 33 to 52 | 1388 |
-| wake | 3 | 103 to 107 | 315 |
-| sleep | 3 | 40 to 41 | 121 |
-| power | 1 | 77 | 77 |
-| startup | 3 + 12 at supply and temperature ends | 9 to 14 | 161 |
-| stress | 3 | 120 to 134 | 379 |
-| noise | 3 | 9 to 13 | 33 |
-| static | 3 + 30 samples | 23 to 36 | 902 |
-| aperture | 3 | 135 to 142 | 418 |
-| switch_wells | 3 | under 1 | 1 |
-| model | 3 | 268 to 598 | 1144 |
+| function | 3 | 44 to 46 | 135 |
+| settle | 3 + 12 at supply and temperature ends | 30 to 40 | 486 |
+| gm | 3 + 30 samples | 7 to 9 | 239 |
+| stability | 3 + 12 at supply and temperature ends | 35 to 45 | 599 |
+| psr | 3 | 57 to 73 | 197 |
+| offset | 3 + 30 samples | 26 to 38 | 984 |
+| wake | 3 | 76 to 82 | 238 |
+| sleep | 3 | 40 to 46 | 130 |
+| power | 1 | 57 | 57 |
+| startup | 3 + 12 at supply and temperature ends | 7 to 9 | 119 |
+| stress | 3 | 92 to 95 | 280 |
+| noise | 3 | 6 to 9 | 22 |
+| static | 3 + 30 samples | 20 to 23 | 719 |
+| aperture | 3 | 112 to 114 | 339 |
+| switch_wells | 3 | under 1 | 0 |
+| model | 3 | 197 to 416 | 816 |
 
-The runs add up to about 120 minutes of a core. The model bench takes 598 s at tt, where it also runs the 6.7 us transistor tone. The logic bench took 1 s and the flow bench 9 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again.
+The runs add up to about 89 minutes of a core, and signoff/isahold.toml took 709 s of wall time for them. The model bench takes 416 s at tt, where it also runs the 6.7 us transistor tone. The logic bench took 1 s and the flow bench 5 s, because `make test` runs the flow (about 2 minutes) before the sign-off runs and the bench then times the routed block again.
 
 ## Contents
 

@@ -29,7 +29,7 @@ The macro is `.subckt isahold vin vout clk en ready strobe vdd vss` in cells/isa
 
 ## Specification
 
-Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone at tt, ss and ff (21 min 16 s of wall time and 104 CPU minutes for the whole `.ci/run` on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
+Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci/run` of a clean clone at tt, ss and ff (17 min 3 s of wall time and 99 CPU minutes for the whole `.ci/run` on 8 cores). In that run the sampling switch, the hold capacitor and the buffer are extracted from their layouts (capacitance only) and the bias and the top-level wiring are simulated from their schematics. signoff's own table calls such a row "met on the schematic", because the bias is not drawn. Offset is a run of 30 fixed mismatch seeds at tt. A row marked model comes from the behavioural model fitted at that corner (doc/model.md).
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The project's own rows, in the same run:
 | model's SFDR for the same tone against the transistors' (dB) | 3 | 0.16 | | |
 | tone through the buffer's static error, mean minus three sigma over 30 mismatch samples at tt (dB, stretch) | 62 | 39.3 | | |
 
-The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples (Buffer static bend from mismatch). The feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
+The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (Buffer static bend from mismatch). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
 ## Curves
 
