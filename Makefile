@@ -61,8 +61,9 @@ curves: build/sequencer.vvp $(SEQUENCER_CELLS) layout build/venv/ready
 	signoff sim signoff/isahold.toml settle --corner tt --at vdd=1.8 --at temp=27
 	signoff sim signoff/isahold.toml gm --corner tt --samples 0
 	signoff sim signoff/isahold.toml gm_held_tail --corner tt
-	# signoff sim exits 1 while the feedthrough row is missed; the curve script then checks that every sample ran
-	-signoff sim signoff/isahold.toml offset --corner tt -j 3
+	# signoff sim exits 1 while the feedthrough row is missed, and 2 when it cannot run at all;
+	# the curve script then checks that every sample printed its figures
+	signoff sim signoff/isahold.toml offset --corner tt -j 3 || [ $$? -eq 1 ]
 	$(PYTHON) scripts/datasheet_curves.py
 
 # linearity curves from the whole run's folders, after make test

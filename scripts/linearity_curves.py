@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet_curves  # noqa: E402
-from datasheet_curves import CurveError, figure, read_figures, run_and_out_folders, sample_folders  # noqa: E402
+from datasheet_curves import (CurveError, figure, level_volts, read_figures, run_and_out_folders,  # noqa: E402
+                              sample_folders)
 from model.bench import PERIOD, SHORT_TONE, tone_samples  # noqa: E402
 from model.isahold_model import sfdr_db  # noqa: E402
 from model.runs import RunError  # noqa: E402
@@ -24,10 +25,6 @@ APERTURE_LIMIT_NS = 0.1
 STATIC_LEVELS = ("0p2", "0p6", "1p0", "1p2", "1p35", "1p5", "1p6")
 STATIC_SAMPLES = 30
 SFDR_LIMIT_DB = 62
-
-
-def level_volts(tag):
-    return float(tag.replace("p", "."))
 
 
 # transistor tone

@@ -138,6 +138,7 @@ The aperture bench (benches/aperture.spice) passes 0.2, 0.55, 0.9, 1.25 and 1.6 
 - The sampling instant moves with level by 0.69 / 0.63 / 1.13 ns at tt / ss / ff. The switch's own part comes from the triode gate discharge, which falls more slowly at low levels near turn-off. A discharge mirrored from the cascode bias levels it, but forward-biased a switch junction by 0.341 V at ss, 1.89 V and 0 C and was not kept. The larger part is the buffer's P-pair gate charge on hold.
 - A 1.2 V input step during hold moves the held node by 1.12 mV at tt on the extracted switch (`signoff sim signoff/isahold.toml offset --corner tt --samples 0`), against 0.05 mV on the schematic and the 0.25 mV of the architecture. A vss track now separates the vin and hold tracks, and the rest is the switch's own strips, which no routing removes. The budget needs a switch circuit that keeps its facing strips off hold. A series-shunt switch with its middle node tied to the well in hold was designed on the schematic and not drawn, because its larger gate area moved the pedestal and the aperture (Series-shunt sampling switch).
 
+- In the stress bench at ff the well is kicked below vss. A scratch rerun of that bench's deck (`signoff sim signoff/isahold.toml stress --corner ff`, extracted switch) with the well and release saved gave -87 mV at 955 ns, so xwell_off sees 1.97 V from release to the well, above the 1.89 V supply. switch_stress holds only the devices with a terminal on gate, top or pass_gate, so no row holds this, and the cause of the kick was not traced.
 - The gate rise was not measured again on the drawn switch. gate_hold_v stays below the 1.5 V budget.
 - At ff the largest pair is 45 mV below the limit on the drawn switch, and 5 mV below it on the schematic at ff with high resistors and capacitors.
 - The pedestal return is sized at tt. Its lvt threshold and the capacitor's kick move with the corner and the level, which leaves the pedestal at -2.97 mV at 0.9 V and -2.96 mV at 1.5 V at ff in the macro, at the edge of the 3 mV budgeted for it. The offset rows still hold with mismatch, whose mean plus and minus three sigma over 30 samples at tt lies within -9.2 and 9.5 mV against 15 mV (`signoff sim signoff/isahold.toml offset --corner tt`).
