@@ -224,7 +224,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - A whole .ci/run took 247 to 276 CPU minutes on the slower machine, more than 2 cores can give in CI's 120 minutes.
      - serious
      - The stability and gm benches sweep by altering sources instead of rebuilding the circuit and save only the probed nodes; psr, wake and function take a 0.5 ns step limit where the truncation error sets the step (Sign-off benches too slow for CI). Every figure is the same within 0.3 deg, 2% of ripple and 1 ns.
-     - The README's CPU table, remeasured on a .ci/run of a clean clone with the machine otherwise idle: 5930 s of user and system time against 6760 s for the build before the linearity rows (fe893c1) on the same machine, 88% of it, where 60% is aimed at. Listed in signoff/pending as open.
+     - The README's CPU table, remeasured on a .ci/run of a clean clone with the machine otherwise idle: 5930 s of user and system time against 6760 s for the build before the linearity rows (fe893c1) on the same machine, 88% of it, and 6272 and 6606 s on two later runs of the same build, where 60% is aimed at. Listed in signoff/pending as open.
    * - C9
      - dac_history misses at a skewed process corner with the passives at one extreme.
      - moderate

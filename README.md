@@ -120,7 +120,7 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KL
 
 ## CPU time
 
-A `.ci/run` of a clean clone with an empty HOME, timed with /usr/bin/time on an 8-core machine with nothing else running, took 17 min 3 s of wall time and 5930 s of user and system time (99 CPU minutes), every configuration ending in SIGNOFF PASS or, for signoff/isahold.toml, SIGNOFF OPEN with every failure on the pending list. A `.ci/run` of the build before the linearity rows were added (fe893c1), on the same machine right after it, took 19 min 49 s and 6760 s (113 CPU minutes), so the present build takes 88% of that CPU time.
+A `.ci/run` of a clean clone with an empty HOME, timed with /usr/bin/time on an 8-core machine with nothing else running, took 17 min 3 s of wall time and 5930 s of user and system time (99 CPU minutes), every configuration ending in SIGNOFF PASS or, for signoff/isahold.toml, SIGNOFF OPEN with every failure on the pending list. A `.ci/run` of the build before the linearity rows were added (fe893c1), on the same machine right after it, took 19 min 49 s and 6760 s (113 CPU minutes), so the present build takes 88% of that CPU time. Two more `.ci/run`s of the present build on the same machine took 6272 and 6606 s (the last on its final commit, 19 min 17 s of wall time), so one pair of runs compares to within about 10%, and the present build takes 88 to 98% of fe893c1's CPU time.
 
 The time of each ngspice run of signoff/isahold.toml in that run was read from its run folder in build/signoff/isahold/spec, from the command file's write to the last write in the folder. Each run is one single-threaded ngspice process, and up to eight ran at once.
 
