@@ -174,7 +174,7 @@ The first build was read as netlists and simulated at the crossings of the range
 Fourth reading
 --------------
 
-The built macro was read as netlists, benches and curves, and run with cases its own benches did not hold: a near-Nyquist and a low-frequency full-scale tone on the extracted core, the gm bench at the skewed corners, and the earlier crossings. C1 to C10 are its faults. Figures marked "whole run" come from the ``signoff run signoff/isahold.toml`` of one .ci/run of a clean clone of the present build (switch, hold capacitor and buffer extracted, bias schematic). The attempts behind each status are in the design notes named beside it.
+The built macro was read as netlists, benches and curves, and run with cases its own benches did not hold: a near-Nyquist and a low-frequency full-scale tone on the extracted core, the gm bench at the skewed corners, and the earlier crossings. C1 to C11 are its faults. Figures marked "whole run" come from the ``signoff run signoff/isahold.toml`` of one .ci/run of a clean clone of the present build (switch, hold capacitor and buffer extracted, bias schematic). The attempts behind each status are in the design notes named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +235,11 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - serious
      - Measured, not mended. A 1 mV source in series with each device's gate, weighted by the kit's threshold mismatch, gives the P pair 60% of the bend's variance, the N pair 32% and the top mirror 6%. Five candidates with larger pairs gained at most 4.0 dB of mean minus three sigma on the schematic, and each that gained missed settling or dac_history, because the larger pairs lower the non-dominant pole and add gate charge on the hold node (Buffer static bend from mismatch). A trim of the N path against the P path is not built.
      - static bench over 30 fixed mismatch samples at tt, which prints each sample's residual at 0.2, 0.6, 1.0, 1.2, 1.35, 1.5 and 1.6 V, stretch row ``static_sfdr_mismatch``: the tone through the buffer's bend alone gives 56.0 to 88.8 dB, 39.3 dB as mean minus three sigma. The per-sample tone holds the static error of each sample and not its aperture, which the 30 samples do not run. Listed in signoff/pending.
+   * - C11
+     - The documents claimed a clear at time zero in ngspice, dac_history as the converter's case, and settling independent of level.
+     - moderate
+     - Reworded; circuit, logic and benches unchanged.
+     - No bench holds these cases; the converter's case stays open under review:c9.
 
 Open
 ----

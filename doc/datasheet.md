@@ -1,6 +1,6 @@
 # Isahold datasheet
 
-Isahold is a 5 MS/s track-and-hold hard macro for SKY130 that drives the capacitive DAC of a SAR ADC in the baseband of a low-IF receiver. A bootstrapped NMOS switch in an isolated p-well samples the input onto a 2 pF MIM hold capacitor. A unity-gain buffer with complementary low-threshold input pairs, held at constant transconductance by a replica loop, and a class-AB output drives the DAC through the converter's own input switch, so settling after the DAC kick does not depend on the signal level. A constant-gm bias sets every current, and a sequencer takes the macro out of sleep and raises ready once the bias and the held output have settled.
+Isahold is a 5 MS/s track-and-hold hard macro for SKY130 that drives the capacitive DAC of a SAR ADC in the baseband of a low-IF receiver. A bootstrapped NMOS switch in an isolated p-well samples the input onto a 2 pF MIM hold capacitor. A unity-gain buffer with complementary low-threshold input pairs, held at constant transconductance by a replica loop so that its bandwidth stays flat over the signal range, and a class-AB output drives the DAC through the converter's own input switch. A constant-gm bias sets every current, and a sequencer takes the macro out of sleep and raises ready once the bias and the held output have settled.
 
 ## Ports
 
@@ -33,7 +33,7 @@ Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| settling to 0.5 mV after a 1.2 V DAC kick (ns) | 80 | 58.9 | 42.5 | 35.2 | extracted core |
+| settling to 0.5 mV after a 1.2 V DAC kick, 1.5 and 0.3 V alternating, the array at the previous sample (ns) | 80 | 58.9 | 42.5 | 35.2 | extracted core |
 | unity-gain bandwidth spread, 0.2 to 1.6 V (%) | 15 at tt, 20 | 3.3 | 5.8 | 11.8 | extracted buffer |
 | held ripple, 50 mVpp at 10 MHz on vdd (mVpp) | 10 | 2.93 | 3.37 | 3.61 | extracted core |
 | offset with pedestal, mean and three sigma at 0.3 / 0.9 / 1.5 V (mV) | 15 | 7.0 / 7.8 / 9.5 | | | extracted core, 30 seeds |
@@ -55,14 +55,14 @@ Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci
 | worst setup slack, slow and fast, 5% derate (ns) | 0 | 9.771 | | | routed sequencer |
 | worst hold slack, slow and fast, 5% derate (ns) | 0 | 0.156 | | | routed sequencer |
 
-The model's settling time is 56.5 / 40.2 / 35.8 ns against the transistors' 58.9 / 42.5 / 35.2 ns. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
+Other input histories can take longer to settle than the settling row's sequence. The model's settling time is 56.5 / 40.2 / 35.8 ns against the transistors' 58.9 / 42.5 / 35.2 ns. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
 
 The project's own rows, in the same run:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | ugb spread in each of 30 mismatch samples at tt (%) | 15 | at most 9.1 | | |
-| two 0.9 V samples after 0.3 and 1.5 V on the DAC, difference at the output (mV) | 0.5 | 0.45 | 0.08 | 0.39 |
+| two 0.9 V samples, 0.9 V after 1.5 V with the array at 0.3 V, against 0.9 V after 0.9 V with the array at 1.5 V, difference at the output (mV) | 0.5 | 0.45 | 0.08 | 0.39 |
 | array against output at the end of hold for those samples (mV) | 0.5 | 0.007 | 0.028 | 0.002 |
 | largest forward bias of a switch junction (V) | 0.3 | 0.211 | 0.268 | 0.213 |
 | switch well estimates against the kit's pw2dn diode (%) | 20 | 0.3 | 3.4 | 6.4 |
@@ -78,7 +78,7 @@ The project's own rows, in the same run:
 | model's SFDR for the same tone against the transistors' (dB) | 3 | 0.16 | | |
 | tone through the buffer's static error, mean minus three sigma over 30 mismatch samples at tt (dB, stretch) | 62 | 39.3 | | |
 
-The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (Buffer static bend from mismatch). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between two 0.9 V samples after different DAC levels (0.45 mV at tt) has the least room of all rows that are met. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
+The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (Buffer static bend from mismatch). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between the two 0.9 V samples of the row's sequence is 0.45 mV at tt. With the array at the previous sample, 0.9 V after 0.3 V and after 1.5 V differ by more than 0.5 mV, which misses the row. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
 ## Curves
 
@@ -134,6 +134,6 @@ The sequencer is routed by the stock OpenROAD flow on sky130hd in a 60 x 60 um b
 
 The converter's input switch must be a transmission gate closed by strobe (high) and opened by the rising clk edge, with its own kit inverters, as in benches/dac_load.spice. It must close only once strobe is high, because strobe waits for the sampling switch to be off, and a DAC switch closed at the clock edge itself kicks the hold node while it still tracks (the planted fault tests/cases/strobe_from_clock.patch). The array may hold any level from the last conversion when it closes. The held output is settled within 80 ns of the hold edge, so the converter may start its first comparison 80 ns after the falling clk edge and must open the input switch by the next rising edge. Ready rises on a rising clk edge, so the first conversion after a wake takes the sample of the hold phase that follows.
 
-En is asynchronous and may fall at any time, track included. It must be low while vdd ramps. Ready falls within about 1 ns of en, and bias_en with it, so the converter must stop at once. Ready does not rise again until six clock periods after the synchroniser has released the bias.
+En is asynchronous and may fall at any time, track included. It must be low while vdd ramps. In the ngspice view, en must stay low through one rising clk edge after time zero, or ready never rises. Ready falls within about 1 ns of en, and bias_en with it, so the converter must stop at once. Ready does not rise again until six clock periods after the synchroniser has released the bias.
 
 A second channel for I/Q matching is placed beside this one as a mirror image, so the two hold capacitors and the two switches sit side by side, the same distance from the clock buffer. Both channels must take clk from one buffer through wires of equal length, because a skew of 10 ps between the channels is a phase error of about 0.01 degree at 2.5 MHz, while the sampling instant itself moves by 0.69 ns over the input range at tt (aperture bench), the same in both channels. The bias can feed both channels: pbias and nbias are gate lines that draw no current, and each channel's buffer copies them with its own mirrors. The hold capacitors are built from 0.5 pF units in a 2 x 2 common centroid, so the second channel's array is drawn with the same unit, orientation and met4 ring, and the two arrays face each other across the axis of symmetry. Only one sequencer is needed: d_cosim can hold only one instance in a deck, and one sequencer's bias_en and ready serve both channels.
