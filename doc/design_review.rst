@@ -239,7 +239,7 @@ The built macro was read as netlists, benches and curves, and run with cases its
      - The documents claimed a clear at time zero in ngspice, dac_history as the converter's case, and settling independent of level.
      - moderate
      - Reworded; circuit, logic and benches unchanged.
-     - No bench holds these cases; the converter's case stays open under review:c9.
+     - Scratch decks only, no bench; the converter's case stays open under review:c9.
 
 Open
 ----

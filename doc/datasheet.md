@@ -55,7 +55,7 @@ Every figure below comes from the `signoff run signoff/isahold.toml` of one `.ci
 | worst setup slack, slow and fast, 5% derate (ns) | 0 | 9.771 | | | routed sequencer |
 | worst hold slack, slow and fast, 5% derate (ns) | 0 | 0.156 | | | routed sequencer |
 
-Other input histories can take longer to settle than the settling row's sequence. The model's settling time is 56.5 / 40.2 / 35.8 ns against the transistors' 58.9 / 42.5 / 35.2 ns. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
+Other input histories can take longer to settle than the settling row's sequence: in a scratch copy of the settle deck at ss on the extracted core, 0.9 V with the array at 1.5 V after a 1.5 V sample took 64.9 ns, within the 80 ns of the row. The model's settling time is 56.5 / 40.2 / 35.8 ns against the transistors' 58.9 / 42.5 / 35.2 ns. The flow rows are judged once, and the script times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners itself. The logic rows have no corner.
 
 The project's own rows, in the same run:
 
@@ -78,7 +78,7 @@ The project's own rows, in the same run:
 | model's SFDR for the same tone against the transistors' (dB) | 3 | 0.16 | | |
 | tone through the buffer's static error, mean minus three sigma over 30 mismatch samples at tt (dB, stretch) | 62 | 39.3 | | |
 
-The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (Buffer static bend from mismatch). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between the two 0.9 V samples of the row's sequence is 0.45 mV at tt. With the array at the previous sample, 0.9 V after 0.3 V and after 1.5 V differ by more than 0.5 mV, which misses the row. The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
+The rows that are missed are listed in signoff/pending with their reasons, which CI prints. Linearity near Nyquist is set by the sampling instant, which moves by 0.63 to 1.13 ns over the input range against the 0.15 ns of the architecture's budget. Most of it is the buffer's: the P pair's gate charge on the hold node returns after the hold edge at the levels the P pair carries (Sampling instant moves with the input level). With the sampling instant held fixed, the model gives 57.2 dB at tt. The buffer's output then bends where the pairs hand over, by 0.63 mV at tt and 2.02 mV at ff, and from die to die by a random step between the two pairs' offsets, so the tone through that bend alone spreads from 56.0 to 88.8 dB over the 30 mismatch samples, where the nominal buffer gives 63.6 / 64.0 / 55.4 dB at tt / ss / ff (Buffer static bend from mismatch). Most of the feedthrough is the switch device's own facing strips, 1.84 fF of the 2.06 fF from vin to hold (Hold-mode feedthrough of the drawn switch). The noise estimate is worst at 0.3 V and is set by the summing stage of the buffer (Held noise above the stretch row). The difference between the two 0.9 V samples of the row's sequence is 0.45 mV at tt. With the array at the previous sample, 0.9 V after 0.3 V and after 1.5 V differ by more than 0.5 mV, which misses the row: 1.44 mV at tt and 0.62 mV at ss in a scratch copy of the settle deck on the extracted core (DAC history with the array at the previous sample). The unity-gain bandwidth at 0.9 V is 27 / 22 / 36 MHz, below the 40 MHz planned for tt, and settling still meets its row.
 
 ## Curves
 

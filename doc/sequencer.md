@@ -46,7 +46,7 @@ Note that ngspice lowers trtol from 7 to 1 for the whole circuit once it holds a
 
 Only one instance of the wrapper can be placed in a deck. Icarus runs as a library that cannot be loaded twice in one ngspice process, and a second instance reports "This VVP simulation has already run and can not be reused" and is left with no ports. Two channels must share one sequencer instance.
 
-In co-simulation the clear acts only on a fall of en or on a rising clk edge while en is low, so en must stay low through at least one rising clk edge after time zero. If en rises before the first rising clk edge, count_done stays unknown and ready never rises, although the routed cells clear on the level. Started with en high, the flops have no defined state, and count_done stays unknown in Icarus.
+In co-simulation the clear acts only on a fall of en or on a rising clk edge while en is low, so en must stay low through at least one rising clk edge after time zero. If en rises before the first rising clk edge, count_done stays unknown and ready never rises, although the routed cells clear on the level.
 
 ## Results
 
